@@ -1,0 +1,36 @@
+* Input match through the balun
+
+.include $ROOT/spice/lnc.spice
+.include $ROOT/benches/models/balun.spice
+.include $ROOT/benches/models/if_load.spice
+
+.param vdd=1.8
+
+* supplies and controls, switches parked in state A
+vdda VDDA 0 {vdd}
+ven EN 0 {vdd}
+vpark PARK 0 {vdd}
+vstate PARK_STATE 0 0
+
+* port with unit EMF
+vrf emf 0 dc 0 ac 1
+rport emf port 50 temp=16.85
+xbalun port RFP RFN balun
+
+* LO inputs held low through 50 ohm
+vlo lo 0 0
+rlop lo LOP 50
+rlon lo LON 50
+
+xdut VDDA 0 RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP lnc
+xload IFP IFN if_load
+ccmp CMP 0 5f
+
+.control
+save v(emf) v(port)
+ac lin 201 0.7e9 1.1e9
+let s11_db_curve = db(2*v(port)/v(emf) - 1)
+meas ac s11_max_db max s11_db_curve from=0.8e9 to=1.0e9
+meas ac s11_915_db find s11_db_curve at=915e6
+.endc
+.end

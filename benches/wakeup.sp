@@ -1,0 +1,48 @@
+* Wake-up from power-down
+
+.include $ROOT/spice/lnc.spice
+.include $ROOT/benches/models/balun.spice
+.include $ROOT/benches/models/lo_source.spice
+.include $ROOT/benches/models/if_load.spice
+
+.param vdd=1.8
+.param rf_emf={sqrt(8*50*1e-7)}
+.param en_start={vdd}
+.param t_en=100n
+
+* supplies and controls
+vdda VDDA 0 {vdd}
+ven EN 0 pwl(0 {en_start} {t_en} {en_start} {t_en+1n} {vdd})
+vpark PARK 0 0
+vstate PARK_STATE 0 0
+
+* -40 dBm at 919 MHz from a 290 K port
+vrf emf 0 dc 0 sin(0 {rf_emf} 919e6)
+rport emf port 50 temp=16.85
+xbalun port RFP RFN balun
+
+xlo LOP LON lo_source
+xdut VDDA 0 RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP lnc
+xload IFP IFN if_load
+ccmp CMP 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(port) v(ifp) v(ifn) i(vdda)
+
+* final values from an enabled start
+tran 5p 1.3u
+let idd = -i(vdda)
+let ifcm = (v(ifp) + v(ifn))/2
+wrdata wake_final.dat idd ifcm
+
+* start from power-down, enable at t_en
+alterparam en_start=0
+reset
+tran 5p 3.1u
+let idd = -i(vdda)
+let ifcm = (v(ifp) + v(ifn))/2
+wrdata wake.dat idd ifcm v(port) v(ifp) v(ifn)
+.endc
+.end
