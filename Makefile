@@ -10,6 +10,8 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all netlists rtl test main clean
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 all: netlists rtl
 
 netlists: $(NETLISTS)
@@ -26,6 +28,16 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL)
+
+# measurement tests, then every sign-off configuration
+test: all
+	tests/run
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "pending:"; cat signoff/pending
+
+# conversion bench at the typical corner
+main: all
+	signoff sim signoff/lnc.toml conversion --corner tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,104 @@
+* Comparator threshold and hold-low checks
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/netlists/bias.spice
+.include ../build/netlists/comparator.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param vdd=1.8
+
+* Supplies, separate rails for the swept and powered-down currents
+VDDA VDDA 0 {vdd}
+VDDC VDDC 0 {vdd}
+VDDL VDDL 0 {vdd}
+VSS VSS 0 0
+VEN EN 0 {vdd}
+VENLOW ENLOW 0 0
+VCM CM 0 0.7
+
+xbias VDDA VSS EN VBP VBN bias
+
+* Sweep -200 mV to +200 mV and back, split between the inputs
+VRAMPP RAMPP CM PWL(0 -0.1 1u -0.1 11u 0.1 21u -0.1)
+VRAMPN RAMPN CM PWL(0 0.1 1u 0.1 11u -0.1 21u 0.1)
+RSP RAMPP IFP 1k
+RSN RAMPN IFN 1k
+xcmp VDDC VSS IFP IFN CMP EN VBP VBN comparator
+xload CMP VSS VSS VDDA VDDA LOADED sky130_fd_sc_hd__buf_2
+
+* Hold +200 mV on the other comparators, so a live one would be high
+VHIGHP HIGHP CM 0.1
+VHIGHN HIGHN CM -0.1
+RHP HIGHP IFP_HOLD 1k
+RHN HIGHN IFN_HOLD 1k
+
+* Kill the bias with EN high
+xdead VDDA VSS IFP_HOLD IFN_HOLD CMP_DEAD EN VDDA VSS comparator
+xloaddead CMP_DEAD VSS VSS VDDA VDDA LOADED_DEAD sky130_fd_sc_hd__buf_2
+
+* Pull EN low with the bias running
+xoff VDDA VSS IFP_HOLD IFN_HOLD CMP_OFF ENLOW VBP VBN comparator
+xloadoff CMP_OFF VSS VSS VDDA VDDA LOADED_OFF sky130_fd_sc_hd__buf_2
+
+* Power down fully, bias lines at their off rails
+xleak VDDL VSS IFP_HOLD IFN_HOLD CMP_LEAK ENLOW VDDL VSS comparator
+xloadleak CMP_LEAK VSS VSS VDDA VDDA LOADED_LEAK sky130_fd_sc_hd__buf_2
+
+.control
+echo "comparator: bias start-up, then a 20 us differential sweep"
+tran 2n 21u uic
+
+* Find the trip points where CMP crosses VDDA/2
+let vdiff = (v(ifp) - v(ifn)) * 1000
+let level = v(cmp) / v(vdda)
+let trip_rise = -1000
+let trip_fall = -1000
+meas tran trip_rise find vdiff when level=0.5 rise=1 from=1u
+meas tran trip_fall find vdiff when level=0.5 fall=1 from=11u
+
+* Count CMP edges during the sweep
+let high = (level gt 0.5) * (time gt 1u)
+let points = length(high)
+let steps = high[1,points-1] - high[0,points-2]
+let rises = mean(steps gt 0.5) * (points - 1)
+let falls = mean(steps lt -0.5) * (points - 1)
+
+* Read the hold-low outputs and the supply currents
+let dead_level = abs(v(cmp_dead))
+let off_level = abs(v(cmp_off))
+let leak_level = abs(v(cmp_leak))
+let dead_max = -1
+let off_max = -1
+let leak_max = -1
+let active = 1
+let leakage = 1
+meas tran dead_max max dead_level from=1u to=21u
+meas tran off_max max off_level from=1u to=21u
+meas tran leak_max max leak_level from=1u to=21u
+meas tran active avg i(vddc) from=1u to=21u
+meas tran leakage avg i(vddl) from=11u to=21u
+
+* Print figures only when every measure ran and CMP switched once each way
+if trip_rise > -1000 and trip_fall > -1000 and dead_max >= 0 and off_max >= 0 and leak_max >= 0 and active < 0 and leakage < 1
+  if rises > 0.5 and rises < 1.5 and falls > 0.5 and falls < 1.5
+    let v_th_mv = trip_rise
+    let v_hyst_mv = trip_rise - trip_fall
+    let cmp_low_dead_v = dead_max
+    let cmp_low_off_v = off_max
+    if leak_max > off_max
+      let cmp_low_off_v = leak_max
+    end
+    let i_comparator_ua = -active * 1e6
+    let i_off_na = -leakage * 1e9
+    print v_th_mv
+    print v_hyst_mv
+    print cmp_low_dead_v
+    print cmp_low_off_v
+    print i_comparator_ua
+    print i_off_na
+  else
+    echo "comparator: CMP did not switch exactly once each way, no figures printed"
+  end
+else
+  echo "comparator: a measure failed, no figures printed"
+end
+.endc
+.end

@@ -1,0 +1,200 @@
+"""Bench post-processing."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from .common import MeasurementError, time_average
+from .linearity import available_dbm, iip3
+from .settling import settling_time
+from .spectrum import tone
+from .step import overshoot_against_reference
+from .wrdata import read_wrdata
+
+RF_HZ = 919e6
+IF_HZ = 4e6
+CONVERSION_WINDOW = 1e-6
+
+WAKE_TOLERANCE = 0.01
+WAKE_MEAN_WINDOW = 50e-9
+WAKE_GAIN_DELAY = 2e-6
+
+TONES_HZ = (905e6, 925e6)
+IM3_HZ = (885e6, 945e6)
+IIP3_WINDOW = 200e-9
+IIP3_FILES = ("iip3_low.dat", "iip3_high.dat")
+PORT_OHMS = 50.0
+
+STABILITY_STEP = 1e-9
+STABILITY_PLATEAU = (1e-9, 4e-9)
+STABILITY_FIXTURES = ("balun", "tester")
+
+
+def conversion(folder, options):
+    """Conversion gain from conversion.dat (columns port, ifp, ifn).
+
+    The window is the last 1 us of the run, or 1 us from --start. With a
+    tstart on the tran line, ngspice saves its first point a little after
+    tstart, so a run must start saving somewhat more than 1 us before its
+    end.
+    """
+    data = _read(folder, options.file or "conversion.dat", ("port", "ifp", "ifn"))
+    start = data["time"][-1] - CONVERSION_WINDOW if options.start is None else options.start
+    return _conversion_gain("cg_db", data, start)
+
+
+def wakeup(folder, options):
+    """Wake-up time and gain from wake.dat (idd, ifcm, port, ifp, ifn) and wake_final.dat (idd, ifcm).
+
+    wake_final.dat is a run started enabled, and the mean of each signal
+    over its last 1 us is that signal's final value. t_wake_ns is the later
+    of the two settling times (1% band, 50 ns running mean) after the
+    enable edge at --enable. A signal that has not settled by the end of
+    wake.dat gives the run length after enable, a lower bound, and
+    wake_settled = 0. cg_2us_db is taken over the 1 us that starts 2 us
+    after enable.
+    """
+    final_run = _read(folder, "wake_final.dat", ("idd", "ifcm"))
+    run = _read(folder, "wake.dat", ("idd", "ifcm", "port", "ifp", "ifn"))
+    enable = options.enable
+
+    # settling of supply current and IF common mode
+    times, settled = {}, True
+    for name in ("idd", "ifcm"):
+        end = final_run["time"][-1]
+        final = time_average(final_run["time"], final_run[name], end - CONVERSION_WINDOW, end)
+        found = settling_time(run["time"], run[name], final, WAKE_TOLERANCE, WAKE_MEAN_WINDOW, enable)
+        if not found.settled:
+            _progress(f"wakeup: {name} is still outside 1% of {final:.6g} at the end of the run")
+        times[f"t_{name}_ns"] = 1e9 * found.time
+        settled = settled and found.settled
+
+    gain = _conversion_gain("cg_2us_db", run, enable + WAKE_GAIN_DELAY)[0]
+    return [("t_wake_ns", max(times.values())), *times.items(), ("wake_settled", float(settled)), gain]
+
+
+def _conversion_gain(name, data, start):
+    """20 log10 of the 4 MHz amplitude of ifp - ifn over the 919 MHz amplitude at port, over 1 us from start."""
+    time = data["time"]
+    stop = start + CONVERSION_WINDOW
+    _progress(f"{name}: window {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    highest = 4 * RF_HZ
+    port = tone(time, data["port"], RF_HZ, start, stop, highest)
+    output = tone(time, data["ifp"] - data["ifn"], IF_HZ, start, stop, highest)
+    if not port.amplitude > 0:
+        raise MeasurementError("no 919 MHz tone at the port")
+    return [(name, 20.0 * np.log10(output.amplitude / port.amplitude)),
+            ("port_mv", 1e3 * port.amplitude),
+            ("if_mv", 1e3 * output.amplitude)]
+
+
+def intermodulation(folder, options):
+    """Input IP3 from two runs, iip3_low.dat and iip3_high.dat (columns emf, outp, outn).
+
+    emf is the port source's EMF node ahead of its 50 ohm resistor, so the
+    input is the available power of one tone. The fundamental is the mean
+    power of the 905 and 925 MHz outputs and IM3 the larger of the 885 and
+    945 MHz products, all over the last 200 ns of each run. The runs may
+    be in either order.
+    """
+    powers, fundamentals, products = [], [], []
+    for name in IIP3_FILES:
+        data = _read(folder, name, ("emf", "outp", "outn"))
+        time = data["time"]
+        start, stop = time[-1] - IIP3_WINDOW, time[-1]
+        highest = 3 * IM3_HZ[1]
+
+        # input tones
+        emf = [tone(time, data["emf"], freq, start, stop, highest).amplitude for freq in TONES_HZ]
+        powers.append(available_dbm(np.sqrt(np.mean(np.square(emf))), PORT_OHMS))
+
+        # output tones and products
+        output = data["outp"] - data["outn"]
+        fundamental = [tone(time, output, freq, start, stop, highest).amplitude for freq in TONES_HZ]
+        product = [tone(time, output, freq, start, stop, highest).amplitude for freq in IM3_HZ]
+        if min(fundamental) <= 0 or max(product) <= 0:
+            raise MeasurementError(f"{name}: a tone or product is exactly zero")
+        fundamentals.append(10.0 * np.log10(np.mean(np.square(fundamental))))
+        products.append(20.0 * np.log10(max(product)))
+        _progress(f"iip3: {name} input {powers[-1]:.2f} dBm, IM3 {products[-1] - fundamentals[-1]:.1f} dBc")
+
+    result = iip3(powers, fundamentals, products)
+    return [("iip3_dbm", result.iip3_dbm),
+            ("iip3_high_dbm", result.iip3_high_dbm),
+            ("im3_slope", result.slope),
+            ("pin_low_dbm", min(powers)),
+            ("pin_high_dbm", max(powers))]
+
+
+def stability(folder, options):
+    """Overshoot of the LNA's output-current net against the bare fixtures.
+
+    Each file stability_MODE_FIXTURE.dat holds the response (the output
+    nets at the parked switch sources, differential for dm and their sum
+    for cm) and the reference (the same fixture and current step on 50 ohm
+    per pin). The step is at 1 ns and the plateau is the span from 1 to 4 ns
+    after it. overshoot_MODE_pct is the larger excess of the two fixtures.
+    """
+    figures = []
+    for mode in ("dm", "cm"):
+        found = {}
+        for fixture in STABILITY_FIXTURES:
+            data = _read(folder, f"stability_{mode}_{fixture}.dat", ("response", "reference"))
+            plateau = tuple(STABILITY_STEP + edge for edge in STABILITY_PLATEAU)
+            found[fixture] = overshoot_against_reference(data["time"], data["response"], data["time"], data["reference"],
+                                                         STABILITY_STEP, plateau)
+            _progress(f"stability: {mode} step with the {fixture} fixture, {found[fixture]:.2f} % over the fixture alone")
+        figures.append((f"overshoot_{mode}_pct", max(found.values())))
+        figures += [(f"overshoot_{mode}_{fixture}_pct", value) for fixture, value in found.items()]
+    return figures
+
+
+BENCHES = {"conversion": conversion, "iip3": intermodulation, "wakeup": wakeup, "stability": stability}
+
+
+def _read(folder, name, columns):
+    path = os.path.join(folder, name)
+    _progress(f"reading {path}")
+    return read_wrdata(path, columns)
+
+
+def _progress(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m lncmeas.post",
+                                     description="Print a bench's figures from the waveforms its deck wrote.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--file", help="data file of the conversion bench (default conversion.dat)")
+    parser.add_argument("--start", type=float,
+                        help="start of the conversion window in seconds (default 1 us before the end)")
+    parser.add_argument("--enable", type=float, default=100e-9,
+                        help="time of the enable edge in wake.dat (default 100 ns)")
+    options = parser.parse_args(arguments)
+
+    folder = options.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("error: no run folder (set SIGNOFF_DIR or pass --dir)", file=sys.stderr)
+        return 2
+
+    # compute every figure before printing any
+    try:
+        figures = BENCHES[options.bench](folder, options)
+    except MeasurementError as error:
+        print(f"error: {options.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not np.isfinite(value):
+            print(f"error: {options.bench}: {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
