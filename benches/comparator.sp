@@ -1,8 +1,4 @@
 * Comparator threshold and hold-low checks
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlists/bias.spice
-.include ../build/netlists/comparator.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param vdd=1.8
 
 * Supplies, separate rails for the swept and powered-down currents

@@ -5,7 +5,7 @@
 .include $ROOT/benches/models/if_load.spice
 
 .param vdd=1.8
-.param tone_dbm=-27
+.param tone_dbm=-33
 .param tone_emf={sqrt(8*50*1e-3*10**(tone_dbm/10))}
 
 * supplies and controls, switches parked in state A
@@ -41,7 +41,7 @@ let outn = v(xdut.ifn_i)
 wrdata iip3_low.dat v(emf) outp outn
 
 * 6 dB higher
-alterparam tone_dbm=-21
+alterparam tone_dbm=-27
 reset
 tran 2p 300n
 let outp = v(xdut.ifp_i)

@@ -25,9 +25,9 @@ rlon LON 0 50
 * Start the load-board capacitors empty, as after the tester powers up.
 .ic v(xtester.board_p)=0 v(RFP)=0 v(xtester.board_n)=0 v(RFN)=0
 
-* power down from 0.1 to 1.1 us, then START 15 us after enable and 150 ns before a SYNC edge
+* power down from 0.1 to 1.1 us, then START 30 us after enable and 150 ns before a SYNC edge
 ven EN 0 pulse({vdd} 0 0.1u 100p 100p 1u 1)
-vstart START 0 pulse(0 {vccd} 16.1u 100p 100p 1u 1)
+vstart START 0 pulse(0 {vccd} 31.1u 100p 100p 1u 1)
 vrst RST_N 0 pulse(0 {vccd} 0.5u 100p 100p 1 1)
 vclk CLK 0 pulse(0 {vccd} 0 100p 100p {0.5/16.3meg - 100p} {1/16.3meg})
 vsync SYNC 0 pulse(0 {vccd} {0.25u - 50p} 100p 100p {0.5u - 100p} 1u)
@@ -35,13 +35,16 @@ vsync SYNC 0 pulse(0 {vccd} {0.25u - 50p} 100p 100p {0.5u - 100p} 1u)
 * sequencer through d_cosim
 xlogic VCCD VSS CLK RST_N START SYNC CMP PARK PARK_STATE DONE PASS FAIL selftest_logic
 
-.save v(DONE) v(PASS) v(FAIL)
-.tran 1n 27.2u
+.save v(DONE) v(PASS) v(FAIL) v(IFP) v(IFN)
+.tran 1n 42.2u
 
-* read the flags after the sequence ends near 26.2 us
-.meas tran done find v(DONE) at=27u
-.meas tran pass find v(PASS) at=27u
-.meas tran fail find v(FAIL) at=27u
+* read the flags after the sequence ends near 41.2 us
+.meas tran done find v(DONE) at=42u
+.meas tran pass find v(PASS) at=42u
+.meas tran fail find v(FAIL) at=42u
+* parked IF swing in each state's checking span
+.meas tran if_a_mv max par('1e3*(v(IFP)-v(IFN))') from=33u to=36u
+.meas tran if_b_mv max par('1e3*(v(IFP)-v(IFN))') from=38u to=41u
 .meas tran verdict param='(done > 0.5*vccd) * (pass > 0.5*vccd) * (fail < 0.5*vccd)'
 
 .end

@@ -1,6 +1,4 @@
 * Bias start-up from the zero-current state
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/netlists/bias.spice
 .param vdd=1.8
 
 * Supply and enable
@@ -11,14 +9,14 @@ REN EN_DRIVE EN 100
 
 xbias VDDA VSS EN VBP VBN bias
 
-* Load VBP with 100 unit PMOS gates
+* Load VBP with the comparator and spare mirror gates, 8 units
 XLOADP LOADP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-+ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=100 m=100
++ nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 mult=8 m=8
 VPROBEP LOADP 0 0
 
-* Load VBN with 16 unit NMOS gates
+* Load VBN with the IF buffer, LNA and spare mirror gates, 12 units
 XLOADN LOADN VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=16 m=16
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=12 m=12
 VPROBEN VDDA LOADN 0
 
 .control
@@ -26,8 +24,8 @@ echo "startup: transient from all nodes at 0 V, EN rises at 100 ns"
 tran 0.2n 3.1u uic
 
 * Take final values over the last 200 ns
-let unit_p = i(vprobep) / 100
-let unit_n = i(vproben) / 16
+let unit_p = i(vprobep) / 8
+let unit_n = i(vproben) / 12
 let own = -i(vdda) - i(vprobep) - i(vproben)
 let final_p = -1
 let final_n = -1

@@ -5,7 +5,7 @@
 .subckt lnc VDDA VSS RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP
 xbias VDDA VSS EN VBP VBN bias
 xlo VDDA VSS LOP LON EN PARK PARK_STATE LOP_G LON_G lo_buffer
-xcore VDDA VSS RFP RFN LOP_G LON_G IFP_I IFN_I VBP core
+xcore VDDA VSS RFP RFN LOP_G LON_G IFP_I IFN_I VBN core
 xif VDDA VSS IFP_I IFN_I IFP IFN VBN if_buffer
 xcmp VDDA VSS IFP IFN CMP EN VBP VBN comparator
 xwires VSS LOP_G LON_G IFP_I IFN_I IFP IFN VBP VBN CMP lnc_wires
