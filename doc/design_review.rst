@@ -18,7 +18,7 @@ First review
    * - DR1
      - The output pair sits outside both loops. With 12.5 mS of loop transconductance, 700 ohm loads and 6.7 mS in each output device the noise figure is over 6.5 dB before the input stage is counted.
      - serious
-     - The input stage gives a voltage gain of about 9 ahead of the output pair, whose source degeneration (170 ohm) keeps its effective transconductance near 3 mS. The overall transconductance is 23 to 25 mS into 450 ohm loads.
+     - The input stage is complementary: the NMOS and a coupled PMOS share 2.5 mA a side and give about 45 mS, so its own noise is referred through a large transconductance, and its voltage gain ahead of the output pair is near 10. The output pair's 170 ohm source degeneration keeps its effective transconductance near 3.5 mS.
      - ``noise`` at every corner
    * - DR2
      - The constant-gm bias gives I R_L that grows with temperature, so the load drop is largest at ss_hot and can push the IF common mode below the follower's floor.
@@ -65,3 +65,38 @@ First review
      - serious
      - Every port resistor carries ``temp=16.85`` (290 K).
      - ``noise`` at every corner
+
+Second review
+-------------
+
+A second reading of the plan found the cases below. Each was run on the first-cut schematic where a run could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2.1
+     - The load drop is not worst at ss_hot. A constant-gm bias makes I R_L grow as 1/(beta R), so slow, hot transistors with low resistors at 1.62 V could push the IF common mode down by 0.25 V more than the locked ss_hot corner shows.
+     - serious
+     - The output pair's current is set by the ratio of the feedback resistor to the output degeneration, which are the same poly type, and by the input device's current density, so I R_L does not follow 1/(beta R) alone. The crossing was run by hand (see below).
+     - conversion bench at ss, 85 C, 1.62 V with low resistors, run outside CI
+   * - R2.2
+     - The stability bench can print 0 % for a ringing LNA on the balun, because the balun's DC blocks make the early response a fraction of the final one.
+     - serious
+     - Each step is also applied to the same fixture with a resistor equal to the LNA's own input resistance at 915 MHz, measured in the same deck for differential and common mode. The overshoot is the LNA's peak over the fixture's peak, both normalised to the span 1 to 4 ns after the step.
+     - ``stability`` at every corner
+   * - R2.3
+     - A tester that powers up with empty 100 nF load-board capacitors starves the LNA when START comes 3 us after EN, so a good part fails.
+     - serious
+     - The tester fixture uses 10 nF, the bench starts with those capacitors empty, and START follows EN by 30 us. The replicas are a tail-limited pair, so they cannot drain the charging current while the input is low (see ``doc/failures.rst``).
+     - ``selftest`` at every corner and in 16 mismatch samples
+   * - R2.4
+     - Wake-up judged against the end of its own 3 us run can pass a slow tail.
+     - serious
+     - The wakeup deck runs an enabled start first, at the same corner and with the same netlist, and takes the final supply current and IF common mode from its last 1 us.
+     - ``wakeup`` at every corner

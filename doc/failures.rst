@@ -20,7 +20,9 @@ The input PMOS is now an amplifier too. Its gate is coupled to the pin through 2
 Self-test started before the input capacitors charged
 -----------------------------------------------------
 
-The tester's 10 nF load-board capacitors start empty and charge through 50 ohm and the LNA's input. With START 6 us after EN, state A was checked while the pins' common mode was still near 0.6 V. The input stage was then far from its operating point, the IF common mode sat at 0.15 V, and CMP stayed low, so ``selftest`` failed at tt. START now follows EN by 15 us, and the pins are within 10 mV of their final common mode by then.
+The tester's 10 nF load-board capacitors start empty and charge through 50 ohm and the LNA's input. With START 6 us after EN, state A was checked while the pins' common mode was still near 0.6 V, the input stage was far from its operating point, and ``selftest`` failed at tt. With START 30 us after EN it still failed at ss_cold, where the pins had reached only 0.66 V at START.
+
+The cause was the cross-coupled replicas. While the pins are low, the input stage is off and its output X sits near VDDA, so each replica sank about 0.6 mA from the other pin and cancelled most of the charging current through the feedback resistor. The replicas are now a differential pair with a 3.4 kohm resistor between their sources and a tail of two bias units on each side. They can sink no more than their tail current, and a common-mode signal no longer reaches the input through them. START stays 30 us after EN.
 
 LO buffer leakage
 -----------------
@@ -36,3 +38,14 @@ Stability measure read a delay as overshoot
 -------------------------------------------
 
 The first stability measure compared the LNA's normalised response with the bare fixture's point by point. With the balun, whose own ringing is lightly damped, the LNA's few tens of picoseconds of delay read as 49 % common-mode overshoot at tt. The measure now compares the two waveforms' peaks over the same span, which a delay does not change.
+
+Input intercept at ss_cold
+--------------------------
+
+``iip3`` misses the specification's -12 dBm at ss_cold. The constant-gm bias runs at about 60 % of its typical current there, and the output pair, whose current follows the bias, clips first. Three attempts are recorded here.
+
+1. Tones at -27 and -21 dBm: the IM3 slope was 2.17 at ss_cold, outside the bench's 2.5 to 3.5, because the higher level was near compression. The levels are now -33 and -27 dBm, which gave -12.07 dBm at ss_cold with a slope of 2.93.
+2. Output devices widened from 80 to 100 um for 25 % more current at the same gate voltage: -11.76 dBm at ss_cold, a pass by 0.24 dB.
+3. The tail-limited replica pair above, which the self-test needs, lowered the output pair's current at ss_cold to about 0.45 mA: -12.67 dBm at ss_cold, -9.0 dBm at ss_hot.
+
+The row stays open. A higher output-pair current at the slow, cold corner, or less voltage gain ahead of the output pair, are the next steps.

@@ -83,16 +83,16 @@ C {lab_pin.sym} 1020 260 0 0 {name=l32 lab=VBN}
 C {lab_pin.sym} 1060 290 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1060 260 0 1 {name=l34 lab=VSS}
 T {one bias unit, 50 uA} 980 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1320 260 0 0 {name=RFP W=1.41 L=8.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1320 260 0 0 {name=RFP W=1.41 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1320 230 0 1 {name=l35 lab=XP}
 C {lab_pin.sym} 1320 290 0 1 {name=l36 lab=INP}
 C {lab_pin.sym} 1300 260 0 0 {name=l37 lab=VSS}
-T {2.1 k, lifts X so the output pair runs near 1 mA} 1260 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 260 0 0 {name=RFN W=1.41 L=8.5 model=res_high_po spiceprefix=X mult=1}
+T {2.6 k, sets the output pair's current with the replica tail} 1260 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 260 0 0 {name=RFN W=1.41 L=10.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 230 0 1 {name=l38 lab=XN}
 C {lab_pin.sym} 1600 290 0 1 {name=l39 lab=INN}
 C {lab_pin.sym} 1580 260 0 0 {name=l40 lab=VSS}
-T {2.1 k, lifts X so the output pair runs near 1 mA} 1540 330 0 0 0.2 0.2 {}
+T {2.6 k, sets the output pair's current with the replica tail} 1540 330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=M5P L=0.15 W=100 nf=50 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -121,7 +121,7 @@ C {lab_pin.sym} 1040 490 0 1 {name=l52 lab=SON}
 C {lab_pin.sym} 1040 550 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 1020 520 0 0 {name=l54 lab=VSS}
 T {170 ohm, output transconductance near 3.5 mS} 980 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1320 520 0 0 {name=M6P L=0.15 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1320 520 0 0 {name=M6P L=0.15 W=16 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -129,8 +129,8 @@ C {lab_pin.sym} 1340 490 0 1 {name=l55 lab=INN}
 C {lab_pin.sym} 1300 520 0 0 {name=l56 lab=XP}
 C {lab_pin.sym} 1340 550 0 1 {name=l57 lab=SRP}
 C {lab_pin.sym} 1340 520 0 1 {name=l58 lab=VSS}
-T {replica 1/8, cross-coupled feedback} 1260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=M6N L=0.15 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+T {replica pair, cross-coupled, low threshold for tail headroom} 1260 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 520 0 0 {name=M6N L=0.15 W=16 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -138,14 +138,27 @@ C {lab_pin.sym} 1620 490 0 1 {name=l59 lab=INP}
 C {lab_pin.sym} 1580 520 0 0 {name=l60 lab=XN}
 C {lab_pin.sym} 1620 550 0 1 {name=l61 lab=SRN}
 C {lab_pin.sym} 1620 520 0 1 {name=l62 lab=VSS}
-T {replica 1/8, cross-coupled feedback} 1540 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 780 0 0 {name=RRP W=1.41 L=5.5 model=res_high_po spiceprefix=X mult=1}
+T {replica pair, cross-coupled, low threshold for tail headroom} 1540 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 780 0 0 {name=RDEG W=1.41 L=13.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 750 0 1 {name=l63 lab=SRP}
-C {lab_pin.sym} 200 810 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 200 810 0 1 {name=l64 lab=SRN}
 C {lab_pin.sym} 180 780 0 0 {name=l65 lab=VSS}
-T {8 times the output degeneration} 140 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 480 780 0 0 {name=RRN W=1.41 L=5.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 750 0 1 {name=l66 lab=SRN}
-C {lab_pin.sym} 480 810 0 1 {name=l67 lab=VSS}
-C {lab_pin.sym} 460 780 0 0 {name=l68 lab=VSS}
-T {8 times the output degeneration} 420 850 0 0 0.2 0.2 {}
+T {3.4 k, replica transconductance near 0.45 mS} 140 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 780 0 0 {name=M7P L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 500 750 0 1 {name=l66 lab=SRP}
+C {lab_pin.sym} 460 780 0 0 {name=l67 lab=VBN}
+C {lab_pin.sym} 500 810 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 500 780 0 1 {name=l69 lab=VSS}
+T {tail, 2 bias units, caps the replica current} 420 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 760 780 0 0 {name=M7N L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 750 0 1 {name=l70 lab=SRN}
+C {lab_pin.sym} 740 780 0 0 {name=l71 lab=VBN}
+C {lab_pin.sym} 780 810 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 780 780 0 1 {name=l73 lab=VSS}
+T {tail, 2 bias units, caps the replica current} 700 850 0 0 0.2 0.2 {}
