@@ -83,7 +83,7 @@ A second reading of the plan found the cases below. Each was run on the first-cu
    * - R2.1
      - The load drop is not worst at ss_hot. A constant-gm bias makes I R_L grow as 1/(beta R), so slow, hot transistors with low resistors at 1.62 V could push the IF common mode down by 0.25 V more than the locked ss_hot corner shows.
      - serious
-     - The output pair's current is set by the ratio of the feedback resistor to the output degeneration, which are the same poly type, and by the input device's current density, so I R_L does not follow 1/(beta R) alone. The crossing was run by hand (see below).
+     - The output pair's current is set by the ratio of the feedback resistor to the output degeneration, which are the same poly type, and by the input device's current density, so I R_L does not follow 1/(beta R) alone. The conversion deck of the ss_hot corner, rerun by hand outside CI with the kit's low resistor and capacitor models, gave an IF common mode of 1.169 V against 1.199 V with high resistors, a follower sink at 0.48 V and 25.1 dB of conversion gain.
      - conversion bench at ss, 85 C, 1.62 V with low resistors, run outside CI
    * - R2.2
      - The stability bench can print 0 % for a ringing LNA on the balun, because the balun's DC blocks make the early response a fraction of the final one.

@@ -8,14 +8,14 @@ LNA blocked the self-test tone
 
 The first LNA coupled its input stage to the output pair through 1 pF and biased the output gates through 21 kohm from a local diode. The ``selftest`` bench at tt saw only about 47 mV of parked IF swing against the 95 mV threshold and set FAIL, because that coupling is a 7.5 MHz high-pass and the tester's tone is at 1 MHz.
 
-The fix couples the output pair and its replica to the input stage at DC. The feedback resistor carries the replica's DC current and is 8 times the output degeneration, so the drop across it equals the output pair's degeneration drop, and the output devices run near the input device's current density. The output current then follows the bias current with no coupling network and no settling tail.
+The fix couples the output pair and its replicas to the input stage at DC. The replicas' tail current flows in the feedback resistor, so the input stage's output sits a bias-defined drop above the input, and the output devices take a current that follows the bias with no coupling network and no settling tail.
 
 Noise figure of the first LNA
 -----------------------------
 
 With a PMOS current source (L = 0.5 um, 12 mS) above a 2 mA NMOS input device, ``noise`` gave 6.3 dB at tt. The input devices contributed 1.8 and the current sources 0.6 to F - 1.
 
-The input PMOS is now an amplifier too. Its gate is coupled to the pin through 2 pF and biased from a local diode through 45 kohm, so it adds its transconductance to the input device's and is no longer a separate noise source. It is a high-threshold device at L = 0.15 um, because a regular PMOS of that length leaks several microamps at ff_hot. Each side runs at 2.5 mA. A run-folder check of the LNA and mixer with the bench balun and an ideal bias gave 4.1 dB at tt.
+The input PMOS is now an amplifier too. Its gate is coupled to the pin through 2 pF and biased from a local diode through 45 kohm, so it adds its transconductance to the input device's and is no longer a separate noise source. It is a high-threshold device at L = 0.15 um, because a regular PMOS of that length leaks several microamps at ff_hot. Each side runs at 2.5 mA. In the sign-off run ``noise`` gives 3.81 dB at tt and 4.66 dB at ss_hot.
 
 Self-test started before the input capacitors charged
 -----------------------------------------------------

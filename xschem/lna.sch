@@ -101,7 +101,7 @@ C {lab_pin.sym} 220 490 0 1 {name=l41 lab=OUTP}
 C {lab_pin.sym} 180 520 0 0 {name=l42 lab=XP}
 C {lab_pin.sym} 220 550 0 1 {name=l43 lab=SOP}
 C {lab_pin.sym} 220 520 0 1 {name=l44 lab=VSS}
-T {output device, about 1.1 mA} 140 590 0 0 0.2 0.2 {}
+T {output device, about 0.8 mA at typical} 140 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 480 520 0 0 {name=M5N L=0.15 W=100 nf=50 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,7 +110,7 @@ C {lab_pin.sym} 500 490 0 1 {name=l45 lab=OUTN}
 C {lab_pin.sym} 460 520 0 0 {name=l46 lab=XN}
 C {lab_pin.sym} 500 550 0 1 {name=l47 lab=SON}
 C {lab_pin.sym} 500 520 0 1 {name=l48 lab=VSS}
-T {output device, about 1.1 mA} 420 590 0 0 0.2 0.2 {}
+T {output device, about 0.8 mA at typical} 420 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 760 520 0 0 {name=RSP W=5.73 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 760 490 0 1 {name=l49 lab=SOP}
 C {lab_pin.sym} 760 550 0 1 {name=l50 lab=VSS}
