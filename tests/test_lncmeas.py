@@ -510,3 +510,36 @@ def test_post_wakeup_unsettled_is_run_length():
     found = figures(result.stdout)
     assert found["wake_settled"] == 0
     close(found["t_wake_ns"], 3000.0, 1e-6, "t_wake_ns")
+
+
+# stability post step
+
+def stability_run(folder, zeta_by_case):
+    """Write the four stability files: a flat reference and a second-order response per mode and fixture."""
+    time = np.arange(0, 9e-9, 1e-12)
+    flat = np.where(time < 1e-9, 0.0, 1 - np.exp(-np.clip(time - 1e-9, 0, None) / 10e-12))
+    for (mode, fixture), zeta in zeta_by_case.items():
+        response = 2e-3 * second_order_step(time, 1e-9, zeta, 2e9)
+        write_wrdata(os.path.join(folder, f"stability_{mode}_{fixture}.dat"),
+                     {"time": time, "response": response, "reference": 1e-3 * flat})
+
+
+def test_post_stability_takes_the_worse_fixture_in_both_orders():
+    for balun, tester in ((0.3, 0.6), (0.6, 0.3)):
+        cases = {("dm", "balun"): balun, ("dm", "tester"): tester, ("cm", "balun"): 0.9, ("cm", "tester"): 0.9}
+        with tempfile.TemporaryDirectory() as folder:
+            stability_run(folder, cases)
+            result = run_post("stability", folder=folder)
+        assert result.returncode == 0, result.stderr
+        found = figures(result.stdout)
+        close(found["overshoot_dm_pct"], second_order_overshoot(0.3), 0.3, "worse differential fixture")
+        close(found[f"overshoot_dm_{'balun' if balun < tester else 'tester'}_pct"], second_order_overshoot(0.3), 0.3, "that fixture")
+        assert found["overshoot_cm_pct"] < 1.0, found
+
+
+def test_post_stability_missing_file_fails():
+    cases = {("dm", "balun"): 0.5, ("dm", "tester"): 0.5, ("cm", "balun"): 0.5}
+    with tempfile.TemporaryDirectory() as folder:
+        stability_run(folder, cases)
+        result = run_post("stability", folder=folder)
+    assert result.returncode != 0 and "overshoot" not in result.stdout, result.stdout
