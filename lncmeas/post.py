@@ -138,11 +138,11 @@ def stability(folder, options):
     after it. overshoot_MODE_pct is the larger excess of the two fixtures.
     """
     figures = []
+    plateau = tuple(STABILITY_STEP + edge for edge in STABILITY_PLATEAU)
     for mode in ("dm", "cm"):
         found = {}
         for fixture in STABILITY_FIXTURES:
             data = _read(folder, f"stability_{mode}_{fixture}.dat", ("response", "reference"))
-            plateau = tuple(STABILITY_STEP + edge for edge in STABILITY_PLATEAU)
             found[fixture] = overshoot_against_reference(data["time"], data["response"], data["time"], data["reference"],
                                                          STABILITY_STEP, plateau)
             _progress(f"stability: {mode} step with the {fixture} fixture, {found[fixture]:.2f} % over the fixture alone")
