@@ -1,5 +1,12 @@
 * Conversion gain and active current
 
+* leaf cells, which a configuration replaces with the views that it lists
+.include $ROOT/build/netlists/bias.spice
+.include $ROOT/build/netlists/lna.spice
+.include $ROOT/build/netlists/mixer.spice
+.include $ROOT/build/netlists/lo_buffer.spice
+.include $ROOT/build/netlists/if_buffer.spice
+.include $ROOT/build/netlists/comparator.spice
 .include $ROOT/spice/lnc.spice
 .include $ROOT/benches/models/balun.spice
 .include $ROOT/benches/models/lo_source.spice
