@@ -12,17 +12,17 @@ VCM CM 0 0.7
 
 xbias VDDA VSS EN VBP VBN bias
 
-* Sweep -200 mV to +200 mV and back, split between the inputs
-VRAMPP RAMPP CM PWL(0 -0.1 1u -0.1 11u 0.1 21u -0.1)
-VRAMPN RAMPN CM PWL(0 0.1 1u 0.1 11u -0.1 21u 0.1)
+* Sweep -300 mV to +300 mV and back, split between the inputs
+VRAMPP RAMPP CM PWL(0 -0.15 1u -0.15 11u 0.15 21u -0.15)
+VRAMPN RAMPN CM PWL(0 0.15 1u 0.15 11u -0.15 21u 0.15)
 RSP RAMPP IFP 1k
 RSN RAMPN IFN 1k
 xcmp VDDC VSS IFP IFN CMP EN VBP VBN comparator
 xload CMP VSS VSS VDDA VDDA LOADED sky130_fd_sc_hd__buf_2
 
-* Hold +200 mV on the other comparators, so a live one would be high
-VHIGHP HIGHP CM 0.1
-VHIGHN HIGHN CM -0.1
+* Hold +300 mV on the other comparators, so a live one would be high
+VHIGHP HIGHP CM 0.15
+VHIGHN HIGHN CM -0.15
 RHP HIGHP IFP_HOLD 1k
 RHN HIGHN IFN_HOLD 1k
 

@@ -34,9 +34,9 @@ ccmp CMP 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(port) v(ifp) v(ifn) v(xdut.ifp_i) v(xdut.ifn_i) i(vdda)
-tran 5p 1.3u 0.29u
-wrdata conversion.dat v(port) v(ifp) v(ifn)
+save v(emf) v(port) v(ifp) v(ifn) v(xdut.ifp_i) v(xdut.ifn_i) i(vdda)
+tran 5p 1.3u 0.29u 20p
+wrdata conversion.dat v(port) v(ifp) v(ifn) v(emf)
 meas tran idd_a avg i(vdda) from=0.3u to=1.3u
 meas tran ifp_i avg v(xdut.ifp_i) from=0.3u to=1.3u
 meas tran ifn_i avg v(xdut.ifn_i) from=0.3u to=1.3u

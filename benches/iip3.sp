@@ -42,7 +42,7 @@ set wr_vecnames
 save v(emf) v(xdut.ifp_i) v(xdut.ifn_i)
 
 * lower level
-tran 2p 300n
+tran 2p 300n 0 4p
 let outp = v(xdut.ifp_i)
 let outn = v(xdut.ifn_i)
 wrdata iip3_low.dat v(emf) outp outn
@@ -50,7 +50,7 @@ wrdata iip3_low.dat v(emf) outp outn
 * 6 dB higher
 alterparam tone_dbm=-27
 reset
-tran 2p 300n
+tran 2p 300n 0 4p
 let outp = v(xdut.ifp_i)
 let outn = v(xdut.ifn_i)
 wrdata iip3_high.dat v(emf) outp outn

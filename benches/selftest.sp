@@ -49,9 +49,15 @@ xlogic VCCD VSS CLK RST_N START SYNC CMP PARK PARK_STATE DONE PASS FAIL selftest
 .meas tran done find v(DONE) at=42u
 .meas tran pass find v(PASS) at=42u
 .meas tran fail find v(FAIL) at=42u
-* parked IF swing in each state's checking span
+* parked IF peak and offset over three whole tone periods of each state's checking span
 .meas tran if_a_mv max par('1e3*(v(IFP)-v(IFN))') from=33u to=36u
 .meas tran if_b_mv max par('1e3*(v(IFP)-v(IFN))') from=38u to=41u
+.meas tran if_offset_a_mv avg par('1e3*(v(IFP)-v(IFN))') from=33u to=36u
+.meas tran if_offset_b_mv avg par('1e3*(v(IFP)-v(IFN))') from=38u to=41u
+.meas tran if_offset_mv param='max(abs(if_offset_a_mv), abs(if_offset_b_mv))'
+* supply current while checking, near zero when the bias is dead
+.meas tran idd_check avg i(vdda) from=33u to=41u
+.meas tran idd_check_ma param='-1e3*idd_check'
 .meas tran verdict param='(done > 0.5*vccd) * (pass > 0.5*vccd) * (fail < 0.5*vccd)'
 
 .end

@@ -39,7 +39,7 @@ set wr_vecnames
 save v(port) v(ifp) v(ifn) i(vdda)
 
 * final values from an enabled start
-tran 5p 1.3u
+tran 5p 1.3u 0 20p
 let idd = -i(vdda)
 let ifcm = (v(ifp) + v(ifn))/2
 wrdata wake_final.dat idd ifcm
@@ -47,7 +47,7 @@ wrdata wake_final.dat idd ifcm
 * start from power-down, enable at t_en
 alterparam en_start=0
 reset
-tran 5p 3.1u
+tran 5p 3.1u 0 20p
 let idd = -i(vdda)
 let ifcm = (v(ifp) + v(ifn))/2
 wrdata wake.dat idd ifcm v(port) v(ifp) v(ifn)

@@ -2,7 +2,7 @@
 
 from .common import MeasurementError
 from .linearity import Intercept, available_dbm, iip3
-from .rf import Worst, nf_db, s11_db, s11_from_impedance, s11_from_voltage, thermal_noise_sq, worst_in_band
+from .rf import Worst, dsb_nf_db, nf_db, noise_shares, s11_db, s11_from_impedance, s11_from_voltage, thermal_noise_sq, worst_in_band
 from .settling import Settling, running_mean, settling_time
 from .spectrum import Tone, tone
 from .step import overshoot, overshoot_against_reference

@@ -8,6 +8,7 @@ import numpy as np
 
 from .common import MeasurementError, time_average
 from .linearity import available_dbm, iip3
+from .rf import T0, dsb_nf_db, noise_shares, thermal_noise_sq
 from .settling import settling_time
 from .spectrum import tone
 from .step import overshoot_against_reference
@@ -27,22 +28,39 @@ IIP3_WINDOW = 200e-9
 IIP3_FILES = ("iip3_low.dat", "iip3_high.dat")
 PORT_OHMS = 50.0
 
+NOISE_RF_HZ = 915e6
+NOISE_FILES = ("noise_rf.dat", "noise_if.dat")
+NOISE_PORT = "rport"
+NOISE_SOURCE = ("rsrc_p", "rsrc_n")
+NOISE_FRONT_END = ".xlna."
+
 STABILITY_STEP = 1e-9
 STABILITY_PLATEAU = (1e-9, 4e-9)
 STABILITY_FIXTURES = ("balun", "tester")
 
 
 def conversion(folder, options):
-    """Conversion gain from conversion.dat (columns port, ifp, ifn).
+    """Conversion gain from conversion.dat (columns port, ifp, ifn, emf).
+
+    cg_db is the IF amplitude over the RF amplitude at the port node, and
+    cg_emf_db the IF amplitude over half the source EMF, which is the port
+    amplitude only when the input is matched.
 
     The window is the last 1 us of the run, or 1 us from --start. With a
     tstart on the tran line, ngspice saves its first point a little after
     tstart, so a run must start saving somewhat more than 1 us before its
     end.
     """
-    data = _read(folder, options.file or "conversion.dat", ("port", "ifp", "ifn"))
+    data = _read(folder, options.file or "conversion.dat", ("port", "ifp", "ifn", "emf"))
     start = data["time"][-1] - CONVERSION_WINDOW if options.start is None else options.start
-    return _conversion_gain("cg_db", data, start)
+    figures = _conversion_gain("cg_db", data, start)
+
+    # gain referred to the available source voltage, EMF / 2
+    emf = tone(data["time"], data["emf"], RF_HZ, start, start + CONVERSION_WINDOW, 4 * RF_HZ)
+    if not emf.amplitude > 0:
+        raise MeasurementError("no 919 MHz tone in the source EMF")
+    if_mv = dict(figures)["if_mv"]
+    return figures + [("cg_emf_db", 20.0 * np.log10(2e-3 * if_mv / emf.amplitude))]
 
 
 def wakeup(folder, options):
@@ -151,7 +169,47 @@ def stability(folder, options):
     return figures
 
 
-BENCHES = {"conversion": conversion, "iip3": intermodulation, "wakeup": wakeup, "stability": stability}
+def noise(folder, options):
+    """Converter DSB noise figure estimate from two .noise plots with every device's share.
+
+    noise_rf.dat is the front end at 915 MHz through the balun, whose port
+    resistor is rport, and gives F - 1 of the balun and LNA. The port's
+    noise, referred to its EMF through the gain that inoise_spectrum
+    implies, must be that of 290 K within 1 %. noise_if.dat
+    is the IF output at 4 MHz with the switches parked and a 100 ohm
+    differential source (rsrc_p, rsrc_n) on the pins, and gives the IF
+    side's noise (every device outside the LNA and the source) over the
+    source's. Both come from the frequency nearest to 915 MHz and 4 MHz.
+    """
+    figures = {}
+    for name, freq in zip(NOISE_FILES, (NOISE_RF_HZ, IF_HZ)):
+        data = _read(folder, name, ())
+        row = int(np.argmin(np.abs(data["frequency"] - freq)))
+        shares, total = noise_shares({key: np.real(value[row]) for key, value in data.items()})
+        if name == NOISE_FILES[0]:
+            if NOISE_PORT not in shares:
+                raise MeasurementError(f"{name}: no share of the port resistor {NOISE_PORT}")
+            gain_sq = total / np.real(data["inoise_spectrum"][row]) ** 2
+            figures["port_kelvin"] = shares[NOISE_PORT] / gain_sq / thermal_noise_sq(PORT_OHMS, 1.0)
+            if abs(figures["port_kelvin"] / T0 - 1.0) > 0.01:
+                raise MeasurementError(f"{name}: the port resistor's noise is that of {figures['port_kelvin']:.1f} K, "
+                                       f"not {T0:.0f} K")
+            excess = total / shares[NOISE_PORT] - 1.0
+        else:
+            missing = [device for device in NOISE_SOURCE if device not in shares]
+            if missing:
+                raise MeasurementError(f"{name}: no share of the source resistor {', '.join(missing)}")
+            source = sum(shares[device] for device in NOISE_SOURCE)
+            front_end = sum(value for device, value in shares.items() if NOISE_FRONT_END in device)
+            if_side = max(total - source - front_end, 0.0)
+            figures["if_side_ratio"] = if_side / source
+    figures["nf_dsb_db"] = dsb_nf_db(excess, figures["if_side_ratio"])
+    _progress(f"noise: front end F - 1 = {excess:.3f}, IF side over source = {figures['if_side_ratio']:.3f}")
+    return list(figures.items())
+
+
+BENCHES = {"conversion": conversion, "iip3": intermodulation, "noise": noise, "wakeup": wakeup,
+           "stability": stability}
 
 
 def _read(folder, name, columns):

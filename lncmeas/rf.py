@@ -81,3 +81,54 @@ def nf_db(onoise_total_sq, source_noise_sq):
     if total < source:
         raise MeasurementError(f"total noise {total:.4g} is less than the source's share {source:.4g}")
     return db_power(total / source)
+
+
+def noise_shares(densities):
+    """Return ({device: V^2/Hz}, total V^2/Hz) from one frequency of an ngspice .noise plot.
+
+    densities maps each vector name of the plot to its value in V/sqrt(Hz)
+    at that frequency. ngspice names a device's total onoise_DEVICE or
+    onoise.DEVICE and each of its generators DEVICE_PART or DEVICE.PART,
+    so a name that extends another by '_' or '.' is a generator and is
+    left out. The squares of the totals must add up to onoise_spectrum
+    squared within 1 %, which catches a plot whose devices were misread.
+    """
+    if "onoise_spectrum" not in densities:
+        raise MeasurementError("the noise plot has no onoise_spectrum")
+    total = float(densities["onoise_spectrum"]) ** 2
+    names = sorted(name for name in densities if name.startswith(("onoise_", "onoise."))
+                   and name != "onoise_spectrum")
+    if not names:
+        raise MeasurementError("the noise plot has no device contributions (give .noise a points-per-summary)")
+    prefixes = set(names)
+    shares = {}
+    for name in names:
+        generator = any(name[:cut] in prefixes for cut in range(len(name)) if name[cut] in "_.")
+        if not generator:
+            shares[name[len("onoise_"):]] = float(densities[name]) ** 2
+    if not np.isfinite(total) or not total > 0:
+        raise MeasurementError(f"total output noise {total} is not a positive number")
+    if abs(sum(shares.values()) - total) > 0.01 * total:
+        raise MeasurementError(f"device shares add up to {sum(shares.values()):.4g} V^2/Hz, "
+                               f"not the total {total:.4g} V^2/Hz")
+    return shares, total
+
+
+def dsb_nf_db(lna_excess, if_side_ratio):
+    """Return the converter's DSB noise figure estimate in dB.
+
+    lna_excess is F - 1 of the front end (balun and LNA) at the RF, and
+    if_side_ratio the IF-side noise (loads, followers, bias) over the
+    source's, both at the IF output with the switches parked. Commutation
+    by a square wave brings each RF sideband of the source down with
+    (2/pi)^2, so the two sidebands give 8/pi^2 of the parked gain. The
+    front end's own noise is taken as white over the LO harmonics, so
+    it comes down with the whole parked gain, and the IF side is not
+    converted at all:
+
+        F_DSB = 1 + (pi^2 / 8) (lna_excess + if_side_ratio)
+    """
+    lna_excess, if_side_ratio = float(lna_excess), float(if_side_ratio)
+    if not (np.isfinite(lna_excess) and np.isfinite(if_side_ratio)) or lna_excess < 0 or if_side_ratio < 0:
+        raise MeasurementError(f"noise ratios {lna_excess}, {if_side_ratio} are not both non-negative")
+    return db_power(1.0 + np.pi ** 2 / 8.0 * (lna_excess + if_side_ratio))

@@ -28,6 +28,9 @@ def read_wrdata(path, columns=()):
     array. Every other line is one point and holds exactly one number for
     each column. The scale must increase strictly from row to row.
 
+    A deck that writes every vector of a plot (wrdata all) repeats the
+    scale as the second column, and that copy is dropped.
+
     Names are returned in lower case, and a node voltage written as v(port)
     is returned as port, so a deck can write either form. A vector made
     with let keeps its own name. Current vectors keep their form, for
@@ -72,6 +75,14 @@ def read_wrdata(path, columns=()):
     if np.any(steps <= 0):
         row = int(np.argmax(steps <= 0))
         raise MeasurementError(f"{path}:{row + 3}: {names[0]} does not increase")
+
+    # scale written twice by wrdata all
+    if len(names) > 1 and names[1] == names[0]:
+        if not np.array_equal(table[:, 0], table[:, 1]):
+            raise MeasurementError(f"{path}: the second {names[0]} column differs from the scale")
+        table = np.delete(table, 1, axis=1)
+        names = names[:1] + names[2:]
+        layout = _layout(path, names)
 
     # vectors
     data = {}

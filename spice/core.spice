@@ -5,5 +5,6 @@
 .subckt core VDDA VSS INP INN LOP_G LON_G IFP_I IFN_I VBN
 xlna VDDA VSS INP INN OUTP OUTN VBN lna
 xmixer VDDA VSS OUTP OUTN LOP_G LON_G IFP_I IFN_I mixer
-xwires VSS INP INN OUTP OUTN core_wires
+xpins VSS INP INN pin_loads
+xroute VSS OUTP OUTN core_route
 .ends

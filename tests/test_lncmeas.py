@@ -7,7 +7,7 @@ import tempfile
 
 import numpy as np
 
-from lncmeas import (MeasurementError, iip3, nf_db, overshoot, overshoot_against_reference, read_wrdata,
+from lncmeas import (MeasurementError, dsb_nf_db, iip3, nf_db, noise_shares, overshoot, overshoot_against_reference, read_wrdata,
                      s11_db, s11_from_impedance, s11_from_voltage, settling_time, thermal_noise_sq, tone,
                      worst_in_band)
 
@@ -367,6 +367,33 @@ def test_nf_refuses_impossible_shares():
     raises(nf_db, float("nan"), 1e-18)
 
 
+def test_noise_shares_keep_device_totals():
+    # 3-4-5: the two device totals add up to the plot's total, generators are left out
+    shares, total = noise_shares({"onoise_spectrum": 5.0, "inoise_spectrum": 9.0, "onoise_rport": 4.0,
+                                  "onoise_rport_thermal": 4.0, "onoise.m.xdut.xm1": 3.0,
+                                  "onoise.m.xdut.xm1.id": 2.0, "onoise.m.xdut.xm1.1overf": 2.2})
+    assert shares == {"rport": 16.0, "m.xdut.xm1": 9.0}, shares
+    close(total, 25.0, 1e-12, "total")
+
+
+def test_noise_shares_refuse_a_misread_plot():
+    raises(noise_shares, {"onoise_spectrum": 5.0, "onoise_rport": 4.0})
+    raises(noise_shares, {"onoise_spectrum": 5.0, "onoise_rport": 4.0, "onoise_r2": 3.0, "onoise_r3": 1.0})
+    raises(noise_shares, {"onoise_spectrum": 5.0})
+    raises(noise_shares, {"onoise_rport": 4.0})
+    raises(noise_shares, {"onoise_spectrum": float("nan"), "onoise_rport": 4.0})
+
+
+def test_dsb_nf_known_numbers():
+    # a noiseless converter still loses the 2/pi of each sideband: 10 log10(pi^2 / 8) above 0 dB excess
+    close(dsb_nf_db(0.0, 0.0), 0.0, 1e-12, "noiseless")
+    close(dsb_nf_db(8 / np.pi ** 2, 0.0), 10 * np.log10(2), 1e-9, "front end equal to the source")
+    close(dsb_nf_db(0.0, 8 / np.pi ** 2), 10 * np.log10(2), 1e-9, "IF side equal to the source")
+    close(dsb_nf_db(1.0, 0.5), 10 * np.log10(1 + 1.5 * np.pi ** 2 / 8), 1e-9, "sum")
+    raises(dsb_nf_db, -0.1, 0.0)
+    raises(dsb_nf_db, 0.0, float("nan"))
+
+
 # waveform files
 
 def test_reader_transient():
@@ -388,6 +415,13 @@ def test_reader_refuses_bad_files():
         raises(read_wrdata, os.path.join(CASES, name))
 
 
+def test_reader_drops_the_repeated_scale():
+    data = read_wrdata(os.path.join(CASES, "noise_all.dat"), ("onoise_rport",))
+    assert list(data)[:3] == ["frequency", "inoise_spectrum", "onoise_spectrum"], list(data)
+    assert data["frequency"][1] == 915e6 and not np.iscomplexobj(data["frequency"])
+    raises(read_wrdata, os.path.join(CASES, "scale_differs.dat"))
+
+
 def test_reader_refuses_missing_column():
     raises(read_wrdata, os.path.join(CASES, "tran_good.dat"), ("port", "ifp"))
 
@@ -395,7 +429,7 @@ def test_reader_refuses_missing_column():
 # post-processing entry
 
 def conversion_run(folder):
-    """A run whose IF amplitude is 0.02 V until 0.25 us and 0.1 V after, with 10 mV at the port."""
+    """A run whose IF amplitude is 0.02 V until 0.25 us and 0.1 V after, with 10 mV at the port and 25 mV of EMF."""
     time = jittered_time(1.25e-6, 10e-12, seed=4)
     if_amplitude = np.where(time < 0.25e-6, 0.02, 0.1)
     carrier = np.cos(TWO_PI * 4e6 * time)
@@ -403,6 +437,7 @@ def conversion_run(folder):
     write_wrdata(os.path.join(folder, "conversion.dat"), {
         "time": time,
         "v(port)": 0.01 * np.cos(TWO_PI * 919e6 * time + 0.3),
+        "v(emf)": 0.025 * np.cos(TWO_PI * 919e6 * time),
         "v(ifp)": 0.9 + 0.5 * if_amplitude * carrier + leakage,
         "v(ifn)": 0.9 - 0.5 * if_amplitude * carrier + leakage,
     })
@@ -416,6 +451,7 @@ def test_post_conversion_last_microsecond():
     found = figures(result.stdout)
     close(found["cg_db"], 20.0, 0.01, "cg_db")
     close(found["port_mv"], 10.0, 0.01, "port_mv")
+    close(found["cg_emf_db"], 20 * np.log10(0.1 / 0.0125), 0.01, "cg_emf_db")
 
 
 def test_post_conversion_given_start():
@@ -543,3 +579,49 @@ def test_post_stability_missing_file_fails():
         stability_run(folder, cases)
         result = run_post("stability", folder=folder)
     assert result.returncode != 0 and "overshoot" not in result.stdout, result.stdout
+
+
+def noise_run(folder, port_kelvin=290.0):
+    """Front end with F = 2 (gain squared 0.25), IF side at half the source's noise behind the LNA."""
+    port = thermal_noise_sq(50, port_kelvin) * 0.25
+    lna = thermal_noise_sq(50, 290.0) * 0.25
+    total = port + lna
+    rf_freq = np.array([914e6, 915e6, 916e6])
+    write_wrdata(os.path.join(folder, "noise_rf.dat"), {
+        "frequency": rf_freq, "frequency ": rf_freq,
+        "inoise_spectrum": np.full(3, np.sqrt(total / 0.25)), "onoise_spectrum": np.full(3, np.sqrt(total)),
+        "onoise_rport": np.full(3, np.sqrt(port)), "onoise_rport_thermal": np.full(3, np.sqrt(port)),
+        "onoise.m.xdut.xcore.xlna.xm1": np.full(3, np.sqrt(lna)),
+    })
+    source, front_end, if_side = 1e-18, 5e-19, 1e-18
+    if_freq = np.array([3.9e6, 4e6, 4.1e6])
+    write_wrdata(os.path.join(folder, "noise_if.dat"), {
+        "frequency": if_freq, "frequency ": if_freq,
+        "inoise_spectrum": np.full(3, 1e-9),
+        "onoise_spectrum": np.full(3, np.sqrt(2 * source + front_end + if_side)),
+        "onoise_rsrc_p": np.full(3, np.sqrt(source)), "onoise_rsrc_n": np.full(3, np.sqrt(source)),
+        "onoise.m.xdut.xcore.xlna.xm1": np.full(3, np.sqrt(front_end)),
+        "onoise_r.xdut.xcore.xmixer.xr1.rbody": np.full(3, np.sqrt(if_side)),
+    })
+
+
+def test_post_noise_dsb_estimate():
+    with tempfile.TemporaryDirectory() as folder:
+        noise_run(folder)
+        result = run_post("noise", folder=folder)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    close(found["port_kelvin"], 290.0, 0.01, "port_kelvin")
+    close(found["if_side_ratio"], 0.5, 1e-6, "if_side_ratio")
+    close(found["nf_dsb_db"], 10 * np.log10(1 + np.pi ** 2 / 8 * 1.5), 1e-4, "nf_dsb_db")
+
+
+def test_post_noise_refuses_a_warm_port_and_missing_data():
+    with tempfile.TemporaryDirectory() as folder:
+        noise_run(folder, port_kelvin=317.0)
+        warm = run_post("noise", folder=folder)
+        os.remove(os.path.join(folder, "noise_if.dat"))
+        missing = run_post("noise", folder=folder)
+    for result in (warm, missing):
+        assert result.returncode != 0 and "nf_dsb_db" not in result.stdout, result.stdout
+        assert "error" in result.stderr, result.stderr

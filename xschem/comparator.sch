@@ -13,8 +13,8 @@ C {opin.sym} -300 -120 0 0 {name=p5 lab=CMP}
 C {ipin.sym} -300 -100 0 0 {name=p6 lab=EN}
 C {ipin.sym} -300 -80 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -300 -60 0 0 {name=p8 lab=VBN}
-T {FIRST rises once the IFN side carries five times the IFP side, which puts the threshold} -300 900 0 0 0 0.3 0.3 {}
-T {near 90 mV. Keep MN1 and MN2 equal per finger, because their ratio sets it.} -300 930 0 0 0 0.3 0.3 {}
+T {FIRST rises once the IFN side carries twenty times the IFP side, which puts the threshold} -300 900 0 0 0 0.3 0.3 {}
+T {near 170 mV, about half the parked IF amplitude. Keep MN1 and MN2 equal per finger, because their ratio sets it.} -300 930 0 0 0 0.3 0.3 {}
 T {HOLD is high when EN is low or VBP carries no current, and then the NOR holds CMP low.} -300 970 0 0 0 0.3 0.3 {}
 T {MN10 and MP10 hold FIRST low and SECOND high in that state, so CMP does not pulse high} -300 1000 0 0 0 0.3 0.3 {}
 T {while the bias starts. VBN is not used.} -300 1030 0 0 0 0.3 0.3 {}
@@ -54,8 +54,8 @@ C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=MIRROR}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=MIRROR}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
-T {five fingers set the threshold} 1320 -70 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MN2 L=2 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+T {twenty fingers set the threshold} 1320 -70 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=MN2 L=2 W=20 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
