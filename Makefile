@@ -1,6 +1,7 @@
 # Low-noise converter build
 
 PDK_ROOT ?= /opt/pdk
+SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
@@ -9,12 +10,13 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 RTL := $(wildcard rtl/*.sv)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%.merged.spice)
 
-.PHONY: all netlists rtl layout test main clean
+.PHONY: all netlists rtl layout extracted test main crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists rtl layout
+all: netlists rtl layout extracted
 
 netlists: $(NETLISTS)
 
@@ -29,8 +31,16 @@ layout: $(LAYOUTS)
 # draw one block with its Magic script, which writes CELL.gds in the current folder
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
+
+extracted: $(EXTRACTED)
+
+# join each transistor's fingers in Magic's extraction, which keeps every capacitor and runs several times faster
+build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice tools/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	tools/merge_fingers.py build/extracted/$*.spice $@
 
 rtl: build/rtl/sequencer.vvp
 
@@ -39,15 +49,24 @@ build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL)
 
-# measurement tests, then every sign-off configuration
+# measurement tests, then every sign-off configuration side by side, each line tagged with its name
 test: all
 	tests/run
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "pending:"; cat signoff/pending
+	@set -o pipefail; pids=(); \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "signoff run $$config"; \
+	  (signoff run $$config 2>&1 | sed -u "s/^/$$name: /") & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	echo "pending:"; cat signoff/pending; exit $$status
 
 # conversion bench at the typical corner
 main: all
 	signoff sim signoff/lnc.toml conversion --corner tt
+
+# each block's shortest bench at the process, supply, temperature and R/C crossings
+crossings:
+	tools/crossings.py
 
 clean:
 	rm -rf build

@@ -49,3 +49,17 @@ Input intercept at ss_cold
 3. The tail-limited replica pair above, which the self-test needs, lowered the output pair's current at ss_cold to about 0.45 mA: -12.67 dBm at ss_cold, -9.0 dBm at ss_hot.
 
 The row stays open. A higher output-pair current at the slow, cold corner, or less voltage gain ahead of the output pair, are the next steps.
+
+Port resistor hotter than stated in the noise bench
+---------------------------------------------------
+
+The noise bench gave its port resistor ``temp=16.85`` so that its noise would be that of 290 K at every corner. With the device shares that ``.noise`` writes, the port's share referred to the source came out 9.3 % above 4kT R at 290 K, the same at -40 C, 27 C and 85 C. A one-resistor deck showed the cause: ngspice 45 gives a resistor with an instance temperature T the noise of T + 27 K, whatever the circuit temperature. The port was at 317 K, so ``nf_lna_db`` read high by up to 0.4 dB (3.81 dB against 3.64 dB at tt).
+
+The port and the differential source resistors of the noise bench now carry ``temp=-10.15``, which gives 290 K, and the post step refuses a run in which the port's noise, referred to its EMF, is not that of 290 K within 1 %. The other benches keep ``temp=16.85`` because they run no noise analysis.
+
+Comparator threshold far below half the parked IF
+-------------------------------------------------
+
+The first comparator took its threshold from a 1 to 5 mirror under a PMOS pair near weak inversion: 84 to 101 mV over the corners, against a parked IF of 298 to 418 mV, a fifth to a third of it. A silent chain could never trip it, but a good part's margin to the threshold was three times its margin to the noise floor.
+
+The mirror is now 1 to 20, which puts the threshold at 160 to 194 mV. Because the pair stays near weak inversion the threshold grows with temperature like the old one, while the parked IF is lowest at ff_hot, so the ratio runs from 0.40 at ss_cold to 0.63 at ff_hot rather than sitting at one half everywhere.
