@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%.merged.spice)
 
-.PHONY: all netlists rtl layout extracted test main crossings clean
+.PHONY: all netlists rtl layout extracted images test main crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -38,9 +38,19 @@ build/layout/%.gds: layout/%.tcl
 extracted: $(EXTRACTED)
 
 # join each transistor's fingers in Magic's extraction, which keeps every capacitor and runs several times faster
-build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice tools/merge_fingers.py
-	signoff extract signoff/$*.toml $*
+# The extraction runs on a copy of the configuration without its extracted key, because signoff extract
+# otherwise hands back the merged netlist itself.
+build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice tools/merge_fingers.py signoff/%.toml
+	@mkdir -p $(@D)
+	@rm -f $@ build/extracted/$*.spice
+	sed '/^extracted *=/d' signoff/$*.toml > build/extracted/$*.magic.toml
+	signoff extract build/extracted/$*.magic.toml $*
 	tools/merge_fingers.py build/extracted/$*.spice $@
+
+# pictures of the drawn blocks for the documents
+images: $(LAYOUTS)
+	@mkdir -p doc/images
+	for gds in $(LAYOUTS); do klayout -zz -r tools/layout_png.py -rd gds=$$gds -rd png=doc/images/$$(basename $$gds .gds)_layout.png || exit 1; done
 
 rtl: build/rtl/sequencer.vvp
 
