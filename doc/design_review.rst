@@ -38,8 +38,8 @@ First review
    * - DR5
      - With a start-up on the wrong node the bias may land on the working solution by chance, so a dead-bias fault is missed.
      - serious
-     - The self-test bench goes through power-down (EN low for 1 us) before START. The planted dead-bias fault entries are not built yet.
-     - ``selftest``; the fault entries are pending
+     - The self-test bench goes through power-down (EN low for 1 us) before START. The planted dead-bias fault (``tests/faults/dead_bias.patch``) puts the start-up's drain on VBP, and its entry fails ``selftest``, whose run prints the converter's supply current while checking (``idd_check_ma``). The entry on the model comes with the model.
+     - ``selftest`` and fault entry ``dead_bias``; the model's entry is pending
    * - DR6
      - A dead bias leaves CMP floating, the bridge reads x, and an inequality test passes on x.
      - serious
@@ -63,8 +63,8 @@ First review
    * - DR10
      - ngspice gives the port resistor the corner's temperature, so a hot corner flatters the noise figure.
      - serious
-     - Every port resistor carries ``temp=16.85`` (290 K).
-     - ``noise`` at every corner
+     - The noise bench's port and source resistors carry ``temp=-10.15``, because ngspice 45 gives an instance temperature T the noise of T + 27 K (``doc/failures.rst``). Its post step refuses a run whose port noise is not that of 290 K within 1 %. The other benches keep ``temp=16.85``, which affects no noise there.
+     - ``noise`` at every corner, and a measurement test with a warm port
 
 Second review
 -------------
@@ -100,3 +100,63 @@ A second reading of the plan found the cases below. Each was run on the first-cu
      - serious
      - The wakeup deck runs an enabled start first, at the same corner and with the same netlist, and takes the final supply current and IF common mode from its last 1 us.
      - ``wakeup`` at every corner
+
+Third review
+------------
+
+The first circuit was read again as netlists, operating points and waveforms, and the remaining plan (corners and core, then the model, logic and datasheet) was read against the sign-off command's rules. The R rows come from the first reading and the P rows from the second. Each fix below was shown by the run that the last column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3.1
+     - The parked IF amplitude is 298 to 418 mV over the corners and V_TH 84 to 101 mV, so the threshold sits at a fifth to a third of the amplitude rather than near half of it.
+     - serious
+     - The comparator's mirror is 1 to 20 instead of 1 to 5, which puts V_TH at 160 to 194 mV against a parked amplitude of 302 to 422 mV, a ratio of 0.40 to 0.62. The pair stays near weak inversion, so V_TH rises with temperature while the parked IF is lowest at ff_hot, and the ratio is above half there and below it at ss_cold. Three project rows judge it: ``comparator_threshold`` (80 to 240 mV at every corner), ``comparator_threshold_mismatch`` (mean plus and minus three sigma inside 80 to 240 mV over 16 samples) and ``selftest_offset`` (parked offset under 40 mV in every sample). The bounds come from the self-test margins with A_min near 300 mV and 40 mV for three sigma of threshold and offset together.
+     - ``comparator`` and ``selftest`` at every corner and in 16 mismatch samples
+   * - R3.2
+     - The converter's DSB noise estimate is not printed.
+     - serious
+     - The noise bench runs ``.noise`` twice with every device's share: the front end at 915 MHz through the balun, and the IF output at 4 MHz with the switches parked and a 100 ohm differential source on the pins. ``nf_dsb_db`` is 1 + (pi^2/8)(F_LNA - 1 + N_IF/N_source), an estimate that takes the front end's noise as white over the LO harmonics and leaves out the switches' noise while they change state. It reads 5.06 / 4.84 / 5.87 / 5.61 dB at tt / ss_cold / ss_hot / ff_hot. The same shares showed that the port resistor had been at 317 K (``doc/failures.rst``).
+     - ``noise`` at every corner
+   * - R3.3
+     - The wakeup deck takes about 580 s a corner, and the extracted core lengthens every transient, so CI may pass 30 minutes.
+     - serious
+     - The maximum time step is 20 ps in the conversion and wakeup decks and 4 ps in the iip3 deck, which moved no figure by more than 0.004 dB or 0.05 % in the recorded comparison at tt (README). Magic's extraction of the LNA has one instance a finger, 322 in all, which made a conversion run six times longer than on the schematic, so the benches simulate the same extraction with each transistor's fingers joined (``tools/merge_fingers.py``), which sign-off holds to the schematic in LVS. The three configurations run side by side and faults run after every other check. The whole ``.ci/run`` took 17 min 53 s on eight cores.
+     - CI wall time and the CPU table in the README
+   * - R3.4
+     - A dead-bias fault on ``main`` reruns the longest bench at every corner.
+     - minor
+     - The dead-bias fault has one entry, on ``selftest``, and gets a second on ``wake_gain_model`` when the model exists.
+     - fault entry ``dead_bias``
+   * - R3.5
+     - The conversion gain uses the port node's voltage, which a mismatched input lowers below half the EMF.
+     - minor
+     - The README states the definition beside the results, and the conversion bench prints ``cg_emf_db``, the IF amplitude over half the source EMF, which is 23.46 dB at tt against 25.89 dB by the port node.
+     - ``conversion``
+   * - P1
+     - The open-switch fault patches the mixer's schematic, but every bench simulates the mixer's extraction, so the patch changes nothing and the fault is not caught.
+     - serious
+     - The patch opens the drain of switch M1 in ``layout/mixer.tcl`` and in the schematic, and its entry's build remakes the netlists, the layout and the extraction.
+     - fault entry ``open_switch``
+   * - P3
+     - The CPU estimate left out the model's whole-circuit run and ``mixer.toml``'s conversion runs and came to about 145 CPU minutes on the schematic, twice that extracted. A crossing kept as a corner of the converter's configuration would run every row there.
+     - serious
+     - As R3.3. The crossings run outside CI through ``make crossings``, and none was kept as a corner.
+     - CI wall time in the README, ``doc/crossings.rst``
+   * - P4
+     - Dropping all of ``core_wires`` once the core is drawn would also drop the pins' pad, ESD and route capacitance and the route between the two cells, which lie in neither layout and would flatter S11 and NF.
+     - serious
+     - ``spice/wires.spice`` keeps ``pin_loads`` (100 fF a pin) and ``core_route`` (20 fF a side between the LNA and the switches) in every bench, beside the extracted cells.
+     - ``sparam`` and ``noise`` on the extracted core
+   * - P5
+     - ``signoff run`` runs only benches that a row names, so the comparator bench never ran in CI and nothing printed V_TH or its spread.
+     - serious
+     - As R3.1, and the selftest bench prints the parked offset of each state in each sample (``if_offset_a_mv``, ``if_offset_b_mv``).
+     - ``comparator`` rows, ``selftest_offset``

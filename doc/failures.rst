@@ -63,3 +63,22 @@ Comparator threshold far below half the parked IF
 The first comparator took its threshold from a 1 to 5 mirror under a PMOS pair near weak inversion: 84 to 101 mV over the corners, against a parked IF of 298 to 418 mV, a fifth to a third of it. A silent chain could never trip it, but a good part's margin to the threshold was three times its margin to the noise floor.
 
 The mirror is now 1 to 20, which puts the threshold at 160 to 194 mV. Because the pair stays near weak inversion the threshold grows with temperature like the old one, while the parked IF is lowest at ff_hot, so the ratio runs from 0.40 at ss_cold to 0.63 at ff_hot rather than sitting at one half everywhere.
+
+Extracted LNA ran six times slower than its schematic
+-----------------------------------------------------
+
+Magic extracts every finger of a transistor as its own instance, so the drawn LNA came back as 322 transistors instead of 12. A conversion run at tt with that netlist had not finished after 21 CPU minutes, against under 4 minutes on the schematic, which would have put CI far past 30 minutes.
+
+The build now joins the fingers of each transistor in Magic's extraction (``tools/merge_fingers.py``): one instance with the summed width, the finger count as ``nf`` and the summed junction areas, with every extracted capacitor kept and shorted dummies dropped. The same conversion run took 5.7 minutes. Sign-off holds the joined netlist to the schematic in LVS, and the mismatch of the joined device is that of its whole area, as on the schematic.
+
+Extracted LNA missed S11 at ss_cold
+-----------------------------------
+
+The first drawn LNA gave -6.9 dB of S11 at ss_cold and -9.8 dB at tt in ``signoff run signoff/lna.toml``. Trials on the extracted netlist showed that capacitance on the inputs hardly matters (20 fF more moves S11 by 0.01 dB), while each femtofarad between XP and XN, or from an input to the other side's X node, costs about 0.04 dB at ss_cold. The first layout had about 150 fF on each X node from first metal over every finger, drain tracks beside source tracks, four drain straps a side crossing the other side and 65 um straps to the output pair.
+
+The finger strips now carry no first metal, contacts are drawn only under their own track, the output quad sits directly under the NMOS pair, and each input strap runs beside the X node of its own side, which leaves about 61 fF on each X node. S11 is -9.05 dB at ss_cold. The drain side of the input stage carries about 2.3 mA per um of metal 2 and 2.5 mA per um of metal 3, above the usual estimates for this aluminium, because wider drain metal costs S11 that the circuit does not have.
+
+Mixer layout slips
+------------------
+
+Three slips were found by ``signoff run signoff/mixer.toml`` while the mixer was drawn. The IFN_I strap stopped above the lower row's IFN_I bus and left it floating, which LVS reported as six switches against four; both IF straps now start at the same height. The IF wires between the filter capacitors were 0.7 um from the plates, which broke capm.11, capm.2b_a and met3.2, so the capacitor pitch grew from 43.8 to 45.8 um. A Tcl error stopped the script after Magic had kept the old GDS, and DRC and LVS passed on stale geometry; the Makefile now deletes the GDS before Magic runs, so a failed script leaves no file.
