@@ -182,30 +182,40 @@ def noise(folder, options):
     source's. Both come from the frequency nearest to 915 MHz and 4 MHz.
     """
     figures = {}
-    for name, freq in zip(NOISE_FILES, (NOISE_RF_HZ, IF_HZ)):
-        data = _read(folder, name, ())
-        row = int(np.argmin(np.abs(data["frequency"] - freq)))
-        shares, total = noise_shares({key: np.real(value[row]) for key, value in data.items()})
-        if name == NOISE_FILES[0]:
-            if NOISE_PORT not in shares:
-                raise MeasurementError(f"{name}: no share of the port resistor {NOISE_PORT}")
-            gain_sq = total / np.real(data["inoise_spectrum"][row]) ** 2
-            figures["port_kelvin"] = shares[NOISE_PORT] / gain_sq / thermal_noise_sq(PORT_OHMS, 1.0)
-            if abs(figures["port_kelvin"] / T0 - 1.0) > 0.01:
-                raise MeasurementError(f"{name}: the port resistor's noise is that of {figures['port_kelvin']:.1f} K, "
-                                       f"not {T0:.0f} K")
-            excess = total / shares[NOISE_PORT] - 1.0
-        else:
-            missing = [device for device in NOISE_SOURCE if device not in shares]
-            if missing:
-                raise MeasurementError(f"{name}: no share of the source resistor {', '.join(missing)}")
-            source = sum(shares[device] for device in NOISE_SOURCE)
-            front_end = sum(value for device, value in shares.items() if NOISE_FRONT_END in device)
-            if_side = max(total - source - front_end, 0.0)
-            figures["if_side_ratio"] = if_side / source
+
+    # front end through the balun, with the port at 290 K
+    name = NOISE_FILES[0]
+    data, shares, total, row = _noise_point(folder, name, NOISE_RF_HZ)
+    if NOISE_PORT not in shares:
+        raise MeasurementError(f"{name}: no share of the port resistor {NOISE_PORT}")
+    gain_sq = total / np.real(data["inoise_spectrum"][row]) ** 2
+    figures["port_kelvin"] = shares[NOISE_PORT] / gain_sq / thermal_noise_sq(PORT_OHMS, 1.0)
+    if abs(figures["port_kelvin"] / T0 - 1.0) > 0.01:
+        raise MeasurementError(f"{name}: the port resistor's noise is that of {figures['port_kelvin']:.1f} K, "
+                               f"not {T0:.0f} K")
+    excess = total / shares[NOISE_PORT] - 1.0
+
+    # IF side against the differential source
+    name = NOISE_FILES[1]
+    _, shares, total, _ = _noise_point(folder, name, IF_HZ)
+    missing = [device for device in NOISE_SOURCE if device not in shares]
+    if missing:
+        raise MeasurementError(f"{name}: no share of the source resistor {', '.join(missing)}")
+    source = sum(shares[device] for device in NOISE_SOURCE)
+    front_end = sum(value for device, value in shares.items() if NOISE_FRONT_END in device)
+    figures["if_side_ratio"] = max(total - source - front_end, 0.0) / source
+
     figures["nf_dsb_db"] = dsb_nf_db(excess, figures["if_side_ratio"])
     _progress(f"noise: front end F - 1 = {excess:.3f}, IF side over source = {figures['if_side_ratio']:.3f}")
     return list(figures.items())
+
+
+def _noise_point(folder, name, freq):
+    """Read a .noise plot and return (data, shares, total, row) at the frequency nearest to freq."""
+    data = _read(folder, name, ())
+    row = int(np.argmin(np.abs(data["frequency"] - freq)))
+    shares, total = noise_shares({key: np.real(value[row]) for key, value in data.items()})
+    return data, shares, total, row
 
 
 BENCHES = {"conversion": conversion, "iip3": intermodulation, "noise": noise, "wakeup": wakeup,
