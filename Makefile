@@ -80,3 +80,14 @@ crossings:
 
 clean:
 	rm -rf build
+
+.PHONY: flow
+
+# sequencer through the stock OpenROAD flow
+flow:
+	flow/run
+
+# model records across the band and over input level at every corner, summed up in doc/records.rst
+.PHONY: records
+records: all
+	tools/records.py

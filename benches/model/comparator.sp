@@ -1,0 +1,29 @@
+* Model block run: comparator threshold at the IF common mode
+
+* supplies and bias at the enabled-start values
+vdda VDDA 0 {vdd}
+vss VSS 0 0
+ven EN 0 {vdd}
+vvbn VBN 0 {vbn}
+vvbp VBP 0 {vbp}
+
+* ramp from -300 mV to +300 mV differential over 10 us, through the follower's output resistance
+vcm CM 0 {if_cm}
+vrampp RAMPP CM pwl(0 -0.15 1u -0.15 11u 0.15)
+vrampn RAMPN CM pwl(0 0.15 1u 0.15 11u -0.15)
+rsp RAMPP IFP 1k
+rsn RAMPN IFN 1k
+xcmp VDDA VSS IFP IFN CMP EN VBP VBN comparator
+xload CMP VSS VSS VDDA VDDA LOADED sky130_fd_sc_hd__buf_2
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(IFP) v(IFN) v(CMP) v(VDDA) i(vdda)
+tran 2n 11u
+let vdiff = v(IFP) - v(IFN)
+let level = v(CMP) / v(VDDA)
+let idd_cmp = -i(vdda)
+wrdata comparator.dat vdiff level idd_cmp
+.endc
+.end
