@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%.merged.spice)
 
-.PHONY: all netlists rtl layout extracted images test main crossings clean
+.PHONY: all netlists rtl layout extracted images schematics test main crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -51,6 +51,10 @@ build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice tools/
 images: $(LAYOUTS)
 	@mkdir -p doc/images
 	for gds in $(LAYOUTS); do klayout -zz -r tools/layout_png.py -rd gds=$$gds -rd png=doc/images/$$(basename $$gds .gds)_layout.png || exit 1; done
+
+# pictures of the lna and mixer schematics, drawn by xschem on a virtual display
+schematics:
+	for cell in lna mixer; do tools/schematic_png.py xschem/$$cell.sch doc/images/$${cell}_schematic.png || exit 1; done
 
 rtl: build/rtl/sequencer.vvp
 
@@ -91,3 +95,4 @@ flow:
 .PHONY: records
 records: all
 	tools/records.py
+

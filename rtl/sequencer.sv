@@ -19,6 +19,11 @@ module sequencer (
   localparam logic [3:0] WindowsPerState = 4'd8;
   localparam logic [4:0] WindowsTotal = 5'd16;
 
+  // End a test without a verdict after 512 cycles (31.4 us)
+  // A good sequence takes at most 11 SYNC periods, about 180 cycles, so SYNC can run at half speed against
+  // CLK and still reach a verdict, while a tester without SYNC gets DONE and FAIL.
+  localparam logic [8:0] TimeoutLast = 9'd511;
+
   typedef enum logic [1:0] {
     IDLE,
     STATE_A,
@@ -66,6 +71,7 @@ module sequencer (
   logic [4:0] windows_matched;
   logic [2:0] window_left;
   logic window_open, window_high, window_match;
+  logic [8:0] elapsed;
 
   // Expect CMP high after the SYNC rising edge in state A, after the falling edge in state B
   wire high_after_rise = (phase == STATE_A);
@@ -77,6 +83,7 @@ module sequencer (
   wire window_last = window_open && (window_left == 3'd1);
   wire match_final = window_high ? (window_match || cmp_high) : (window_match && cmp_low);
   wire state_done = window_last && (windows_opened == WindowsPerState);
+  wire timed_out = (elapsed == TimeoutLast);
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -88,6 +95,7 @@ module sequencer (
       window_open     <= 1'b0;
       window_high     <= 1'b0;
       window_match    <= 1'b0;
+      elapsed         <= '0;
       PARK            <= 1'b0;
       PARK_STATE      <= 1'b0;
       DONE            <= 1'b0;
@@ -100,12 +108,23 @@ module sequencer (
       windows_opened  <= '0;
       windows_matched <= '0;
       window_open     <= 1'b0;
+      elapsed         <= '0;
       PARK            <= 1'b1;
       PARK_STATE      <= 1'b0;
       DONE            <= 1'b0;
       PASS            <= 1'b0;
       FAIL            <= 1'b0;
+    end else if (timed_out && phase != IDLE) begin
+      // Give up and release the mixer
+      phase      <= IDLE;
+      PARK       <= 1'b0;
+      PARK_STATE <= 1'b0;
+      DONE       <= 1'b1;
+      PASS       <= 1'b0;
+      FAIL       <= 1'b1;
     end else if (phase != IDLE) begin
+      elapsed <= elapsed + 9'd1;
+
       // Discard the first whole SYNC period after each state change
       if (sync_rise && stage == WAIT_EDGE) stage <= DISCARD;
       if (sync_rise && stage == DISCARD) stage <= CHECK;
