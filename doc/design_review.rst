@@ -160,3 +160,23 @@ The first circuit was read again as netlists, operating points and waveforms, an
      - serious
      - As R3.1, and the selftest bench prints the parked offset of each state in each sample (``if_offset_a_mv``, ``if_offset_b_mv``).
      - ``comparator`` rows, ``selftest_offset``
+   * - R3.6
+     - With SYNC absent the sequencer never sets DONE, so a tester waits for ever.
+     - serious
+     - A watchdog counts 512 CLK periods (31.4 us) from START and then ends the test with DONE and FAIL and releases the mixer. The longest good sequence in the logic bench took 177 periods, so the time-out still gives a verdict with SYNC at half speed. A new START restarts the count. Without the watchdog the bench's ``no_sync`` case saw no DONE within its bound.
+     - ``logic`` bench, cases ``no_sync``, ``no_sync_restart`` and ``watchdog_margin``
+   * - R3.7
+     - Every leaf schematic is a grid of devices joined only by net labels, which a reader cannot follow as a circuit.
+     - minor
+     - The lna and mixer schematics are drawn with wires, signal flow from the inputs on the left to the outputs on the right, and the two halves mirrored about a vertical centre line, so the N half runs from right to left. Every net keeps its name. ``tools/same_netlist.py`` compares xschem's netlist of each cell with the netlist written before the redraw (``tests/cases/lna.before.spice`` and ``mixer.before.spice``) and finds the same subcircuit line and element lines, and the open-switch patch was regenerated so that the patched netlists are also the same.
+     - ``test_redrawn_schematics_keep_their_netlists`` in ``tests/run``
+   * - P2
+     - With a dead bias, the model's settling measure gets a zero final value, or a start-up lower bound that a first-order lag turns into about 1.45 us, so ``wake_gain_model`` passes. A figure that is not finite makes the bench exit non-zero, which is an error and not a caught fault.
+     - serious
+     - The model bench takes its final gain from the model with enabled-start parameters, whose bias block run is guessed into the running state with ``.nodeset``. The bias block run from power-down decides whether the bias starts (above half the enabled-start current at the end). A bias that never starts keeps the model's gain at zero for the whole record, and ``gain_settle_ns`` is then the record's length after EN (6000 ns), printed with a note that it is a lower bound. Every printed figure is finite and the bench exits 0. With the dead-bias patch at tt the bench printed ``gain_settle_ns = 5999.3`` and ``gain_settled = 0``.
+     - fault entry ``dead_bias_model``
+   * - P6
+     - The model as first planned had one frequency and no nonlinearity, so it could not make the long records (gain across the band, IM3 against level) that CI leaves to it.
+     - minor
+     - The model's front end is one resonance fitted to the LNA block's AC gain from 0.8 to 1.0 GHz, within 0.04 dB at every corner, and its LNA carries a third-order term taken from a two-tone run of the LNA alone into the parked switches. ``make records`` runs both at every corner and writes ``doc/records.rst``.
+     - ``make records``, ``doc/records.rst``

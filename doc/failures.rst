@@ -82,3 +82,18 @@ Mixer layout slips
 ------------------
 
 Three slips were found by ``signoff run signoff/mixer.toml`` while the mixer was drawn. The IFN_I strap stopped above the lower row's IFN_I bus and left it floating, which LVS reported as six switches against four; both IF straps now start at the same height. The IF wires between the filter capacitors were 0.7 um from the plates, which broke capm.11, capm.2b_a and met3.2, so the capacitor pitch grew from 43.8 to 45.8 um. A Tcl error stopped the script after Magic had kept the old GDS, and DRC and LVS passed on stale geometry; the Makefile now deletes the GDS before Magic runs, so a failed script leaves no file.
+
+Sequencer waited for ever without SYNC
+--------------------------------------
+
+The logic bench's ``no_sync`` case, run on the sequencer as it was, never saw DONE within its bound of 1025 CLK periods, because nothing ended a sequence that waited for a SYNC edge. A tester with a broken SYNC line would have hung. A watchdog now ends the test 512 CLK periods after START with DONE and FAIL (R3.6 in ``doc/design_review.rst``).
+
+Model counted the mixer's load current twice
+--------------------------------------------
+
+The first model bench at tt gave 8.65 mA of active supply current against 7.02 mA from the conversion bench. In the LNA's block run the parked mixer hung on the LNA's own supply source, so its load current was counted there and again in the mixer's run. The mixer now has a supply source of its own in that run, and the model's current at tt is 7.03 mA.
+
+LNA block intercept out of the third-order slope
+------------------------------------------------
+
+The first two-tone run of the LNA alone used -33 and -27 dBm a tone, the iip3 bench's levels, and its IM3 rose by 3.63 dB per dB, which ``lncmeas.linearity.iip3`` refuses because higher orders already show at -27 dBm in the LNA's output current. The run now uses -39 and -33 dBm with a maximum step of 2 ps, so that the lower product, near -65 dBc, stays above the numerical floor. The slope is then 2.98 dB per dB and the block intercept -6.21 dBm at tt, near the whole converter's -7.01 dBm.

@@ -24,8 +24,8 @@ def run_corners():
     for corner in CORNERS:
         out = os.path.join(ROOT, "build", "records", corner)
         shutil.rmtree(out, ignore_errors=True)
-        os.makedirs(out)
-        log = open(os.path.join(out, "sim.log"), "w")
+        os.makedirs(os.path.dirname(out), exist_ok=True)
+        log = open(f"{out}.log", "w")
         command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--out", out]
         print(f"records: {' '.join(command)}", flush=True)
         started[corner] = (subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT), log, out)

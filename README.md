@@ -74,6 +74,37 @@ ngspice has no periodic noise analysis, so the converter's DSB noise figure (`nf
 
 The estimate leaves out the switches' noise while they change state and counts the front end's noise at every LO harmonic. It is not a measured or simulated figure of the converting circuit.
 
+## Model
+
+`model/lnc.sv` is a real-number SystemVerilog model of the converter that follows the chain's equation
+
+    CG = A_balun * G_LNA * eta * (2/pi) * |Z_L(f_IF)| * A_IF
+
+where A_balun is the balun's step-up from the port node to the LNA's pins, G_LNA the LNA's differential transconductance into the switches, eta the share of that current that the commutating switches deliver, 2/pi the commutation factor (1 with the switches parked), Z_L the mixer's load of R_L in parallel with C_L, and A_IF the followers' gain. The RF input is the complex envelope of the port voltage about the LO, so an IF of a few megahertz needs a step of only 0.25 ns. The front end's frequency response is one resonance fitted to the LNA block's gain across 0.8 to 1.0 GHz, and the LNA carries a third-order term, Y = X (1 - |X|^2 / V_IIP3^2), that `make records` fits. The bias starts after a dead time and a first-order lag once EN rises, and the LNA and the followers settle behind it with their own lags. The model also gives the supply current and IF common mode with EN low and high, and the comparator's output in the parked state. A dead bias, an open switch in either parked state, a comparator output that is low or unknown while the bias is dead, and a parked gain scaled in either state are parameters, which the logic bench uses. The defaults are the tt parameters of the `make records` run that `doc/records.rst` names.
+
+The `model` bench (`python3 -m lncmeas.model`) simulates each block alone at the corner through signoff's header and cells, with the LNA and mixer extracted, and never uses the whole converter for a parameter:
+
+| block run | deck | parameters |
+|---|---|---|
+| bias from power-down, and from an enabled start guessed into the running state with `.nodeset` | `benches/model/bias.sp` | whether it starts, dead time, lag, bias voltages for the other runs |
+| LNA from the port through the balun, and from the tester's fixture, into the parked switches, AC | `lna_ac.sp` | A_balun, G_LNA across the band, parked transconductance at 1 MHz, resting current |
+| parked mixer load and followers, AC from current sources | `load.sp` | R_L, C_L, A_IF, IF common mode |
+| mixer with the LO buffer and the bench LO, driven by current sources for the LNA's drains | `mixer.sp` | eta |
+| LNA and followers after a bias step | `lna_wake.sp` | LNA and follower lags, powered-down common mode |
+| comparator ramp at the IF common mode | `comparator.sp` | V_TH |
+
+It writes the parameters, runs `model/bench.sv` in Icarus with one model started enabled and one from power-down, and then runs the conversion bench's deck on the whole converter. `cg_error_db` is the magnitude of the model's conversion gain minus the transistors', and `gain_settle_ns` is the time after EN until the model's gain stays within 1 dB of the gain of the enabled-start model. If the bias never starts, the gain stays at zero, and `gain_settle_ns` is the record's 6000 ns after EN, a lower bound that the bench says is one. The CI bench leaves out the third-order term, which would move the gain at -40 dBm by under 0.01 dB.
+
+`make records` runs the `model_records` bench at every corner. It adds a two-tone run of the LNA alone at -39 and -33 dBm for the third-order term and runs `model/records.sv`, which sweeps the RF from 0.8 to 1.0 GHz with the IF held at 4 MHz and raises two tones at 919 and 921 MHz in 3 dB steps. `doc/records.rst` holds the figures of the last run, failures too.
+
+## Self-test sequencer
+
+The sequencer (`rtl/sequencer.sv`) parks the mixer in state A after START, discards one SYNC period, checks eight windows of 250 ns on both SYNC edges, does the same in state B, and then sets DONE with PASS or FAIL. If SYNC never arrives, a watchdog ends the test 512 CLK periods (31.4 us) after START with DONE and FAIL. The longest good sequence in the bench took 177 periods, and a new START restarts the count.
+
+`tb/sequencer_tb.sv` runs the RTL around the model in Icarus with the tester's 1 MHz tone, SYNC and a 16.3 MHz CLK, and prints one line per case with the expected and the seen verdict. It covers a good part at five CLK phases, an open switch in each state, a dead bias with CMP low and with CMP unknown, a parked gain halved in one state, a missing SYNC, and START and reset in mid-sequence. Throughout every case it checks that PARK and PARK_STATE step through state A and then state B and that no flag rises before DONE. A halved parked gain puts the model's parked peak at 185.6 mV against a V_TH of 172.9 mV, inside the self-test's 20 mV margin, so that case only checks that the test ends with exactly one flag (it ends with PASS in both states). The self-test therefore catches a loss of parked gain only beyond about 6.6 dB at tt. `tb/sequencer_reset_tb.sv` starts every register unknown and counts the outputs that are x or z in reset and after its release. `tb/run` runs both, as the `logic` bench.
+
+`flow/run` (`make flow`, about three minutes) takes the sequencer through the stock OpenROAD-flow-scripts flow for sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock tree and detailed routing. The flow repairs timing at the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty views, the nearest ones outside 1.62 to 1.98 V and -40 to 85 C, with a hold margin of 0.1 ns. The clock period is 40 ns, a third shorter than the tester's 61.35 ns (16.3 MHz), and the port delays are a fifth of it. OpenSTA then times the routed design once per corner with only that corner's Liberty loaded, the extracted parasitics and a 5 % early and late derate. The flow's `make lvs` fails as installed, and the sequencer's LVS is not run.
+
 ## Drawn blocks
 
 Both cells are drawn by short Magic Tcl scripts in `layout/` with the kit's device generators, and pass Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/lna.toml` and `signoff/mixer.toml`. Every port is labelled on metal in the top cell. Magic's extraction gives one instance per finger, which made a conversion run six times longer, so `make extracted` joins each transistor's fingers (`tools/merge_fingers.py`) and every bench simulates that netlist. It keeps every extracted capacitor, and sign-off holds it to the schematic.
@@ -103,7 +134,18 @@ Run the measurement tests and the whole sign-off, as CI does:
 
     make test
 
-`make test` runs `signoff run` on `signoff/lnc.toml` (the whole converter), `signoff/lna.toml` and `signoff/mixer.toml` (the drawn blocks) side by side, and tags each line with the configuration's name. Two targets run outside CI. `make crossings` runs each block's shortest bench at nine crossings of process, supply, temperature and R and C that the locked corners leave out, and writes `doc/crossings.rst`. `make images` redraws the layout pictures.
+`make test` runs `signoff run` on `signoff/lnc.toml` (the whole converter), `signoff/lna.toml` and `signoff/mixer.toml` (the drawn blocks) side by side, and tags each line with the configuration's name. `signoff/lnc.toml` also runs the model bench, the sequencer's logic bench and its OpenROAD flow, which needs OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default in `.ci/run`).
+
+These targets run outside CI:
+
+| target | what it does | needs |
+|---|---|---|
+| `make records` | the model's gain across the band and two-tone IM3 at every corner, into `doc/records.rst` | |
+| `make flow` | the sequencer's flow alone, into `build/flow/` | OpenROAD-flow-scripts |
+| `make plots` | the datasheet's curves from the benches at tt and the model records, into `doc/images/` | matplotlib |
+| `make images` | the layout pictures | KLayout |
+| `make schematics` | the lna and mixer schematic pictures | xvfb-run and ImageMagick |
+| `make crossings` | each block's shortest bench at nine crossings of process, supply, temperature and R and C that the locked corners leave out, into `doc/crossings.rst` | |
 
 ## Layout of the project
 
@@ -113,12 +155,15 @@ Run the measurement tests and the whole sign-off, as CI does:
 | `layout/` | Magic scripts of the drawn cells, lna and mixer |
 | `spice/` | hand-written netlists above them: `core` (lna and mixer), `lnc` (the whole converter), estimated wire loads outside the drawn cells |
 | `rtl/` | the self-test sequencer |
-| `benches/` | ngspice testbenches, and the bench models (balun, LO source, IF load, tester fixture) |
-| `lncmeas/` | measurement code that the benches' post steps run (tones, settling, intercepts, overshoot, noise shares) |
-| `tools/` | finger merge of the extraction, the crossings run and the layout pictures |
+| `model/` | the real-number model and its two Icarus testbenches (model bench, long records) |
+| `tb/` | the sequencer's self-checking bench and reset test |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
+| `benches/` | ngspice testbenches, the model's block runs (`benches/model/`), and the bench models (balun, LO source, IF load, tester fixture) |
+| `lncmeas/` | measurement code that the benches' post steps run (tones, settling, intercepts, overshoot, noise shares), and the model bench |
+| `tools/` | finger merge of the extraction, netlist comparison, the crossings and records runs, and the pictures and curves |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | design review, design failures, crossings |
-| `tests/` | tests of the measurement code and the finger merge, test inputs and planted faults |
+| `doc/` | datasheet, design review, design failures, crossings, model records |
+| `tests/` | tests of the measurement code, the finger merge and the netlist comparison, test inputs and planted faults |
 
 ## CPU time
 
