@@ -96,3 +96,12 @@ flow:
 records: all
 	tools/records.py
 
+# datasheet curves from the benches at tt and the model records
+PLOT_BENCHES := sparam noise_band wakeup selftest
+.PHONY: plots
+plots: records $(PLOT_BENCHES:%=build/plots/%.done)
+	tools/plots.py
+
+build/plots/%.done: benches/%.sp $(NETLISTS) $(EXTRACTED) build/rtl/sequencer.vvp $(wildcard spice/*.spice benches/models/*.spice)
+	signoff sim signoff/lnc.toml $* --corner tt --samples 0 --out build/plots/$*
+	@touch $@

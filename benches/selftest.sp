@@ -42,22 +42,49 @@ vsync SYNC 0 pulse(0 {vccd} {0.25u - 50p} 100p 100p {0.5u - 100p} 1u)
 * sequencer through d_cosim
 xlogic VCCD VSS CLK RST_N START SYNC CMP PARK PARK_STATE DONE PASS FAIL selftest_logic
 
-.save v(DONE) v(PASS) v(FAIL) v(IFP) v(IFN)
+* A run from the control block saves only what is named here.
+.save v(DONE) v(PASS) v(FAIL) v(IFP) v(IFN) v(CMP) v(PARK_STATE) v(VCCD) i(vdda)
 .tran 1n 42.2u
 
+* Run once from the control block and quit, because batch mode would run the deck a second time
+* and the sequencer's Icarus run can't be restarted.
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let ifd = v(ifp) - v(ifn)
+wrdata selftest.dat ifd v(cmp) v(park_state) v(done) v(pass) v(fail)
+
 * read the flags after the sequence ends near 41.2 us
-.meas tran done find v(DONE) at=42u
-.meas tran pass find v(PASS) at=42u
-.meas tran fail find v(FAIL) at=42u
+meas tran done_v find v(done) at=42u
+meas tran pass_v find v(pass) at=42u
+meas tran fail_v find v(fail) at=42u
+meas tran vccd_v find v(vccd) at=42u
+
 * parked IF peak and offset over three whole tone periods of each state's checking span
-.meas tran if_a_mv max par('1e3*(v(IFP)-v(IFN))') from=33u to=36u
-.meas tran if_b_mv max par('1e3*(v(IFP)-v(IFN))') from=38u to=41u
-.meas tran if_offset_a_mv avg par('1e3*(v(IFP)-v(IFN))') from=33u to=36u
-.meas tran if_offset_b_mv avg par('1e3*(v(IFP)-v(IFN))') from=38u to=41u
-.meas tran if_offset_mv param='max(abs(if_offset_a_mv), abs(if_offset_b_mv))'
+meas tran if_a max ifd from=33u to=36u
+meas tran if_b max ifd from=38u to=41u
+meas tran offset_a avg ifd from=33u to=36u
+meas tran offset_b avg ifd from=38u to=41u
+
 * supply current while checking, near zero when the bias is dead
-.meas tran idd_check avg i(vdda) from=33u to=41u
-.meas tran idd_check_ma param='-1e3*idd_check'
-.meas tran verdict param='(done > 0.5*vccd) * (pass > 0.5*vccd) * (fail < 0.5*vccd)'
+meas tran idd_check avg i(vdda) from=33u to=41u
+
+let done = done_v
+let pass = pass_v
+let fail = fail_v
+let if_a_mv = 1e3 * if_a
+let if_b_mv = 1e3 * if_b
+let if_offset_a_mv = 1e3 * offset_a
+let if_offset_b_mv = 1e3 * offset_b
+let if_offset_mv = abs(if_offset_a_mv)
+if abs(if_offset_b_mv) gt abs(if_offset_a_mv)
+  let if_offset_mv = abs(if_offset_b_mv)
+end
+let idd_check_ma = -1e3 * idd_check
+let verdict = (done gt 0.5 * vccd_v) * (pass gt 0.5 * vccd_v) * (fail lt 0.5 * vccd_v)
+print done pass fail if_a_mv if_b_mv if_offset_a_mv if_offset_b_mv if_offset_mv idd_check_ma verdict
+quit
+.endc
 
 .end

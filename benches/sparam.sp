@@ -39,5 +39,10 @@ ac lin 201 0.7e9 1.1e9
 let s11_db_curve = db(2*v(port)/v(emf) - 1)
 meas ac s11_max_db max s11_db_curve from=0.8e9 to=1.0e9
 meas ac s11_915_db find s11_db_curve at=915e6
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata s11.dat s11_db_curve
 .endc
 .end

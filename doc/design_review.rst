@@ -173,7 +173,7 @@ The first circuit was read again as netlists, operating points and waveforms, an
    * - P2
      - With a dead bias, the model's settling measure gets a zero final value, or a start-up lower bound that a first-order lag turns into about 1.45 us, so ``wake_gain_model`` passes. A figure that is not finite makes the bench exit non-zero, which is an error and not a caught fault.
      - serious
-     - The model bench takes its final gain from the model with enabled-start parameters, whose bias block run is guessed into the running state with ``.nodeset``. The bias block run from power-down decides whether the bias starts (above half the enabled-start current at the end). A bias that never starts keeps the model's gain at zero for the whole record, and ``gain_settle_ns`` is then the record's length after EN (6000 ns), printed with a note that it is a lower bound. Every printed figure is finite and the bench exits 0. With the dead-bias patch at tt the bench printed ``gain_settle_ns = 5999.3`` and ``gain_settled = 0``.
+     - The model bench takes its final gain from the model with enabled-start parameters, whose bias block run is kicked into the running state by 20 uA into VBN for its first 200 ns. A ``.nodeset`` alone did not reach that state at ss_cold with the dead-bias patch (``doc/failures.rst``). The bias block run from power-down decides whether the bias starts (above half the enabled-start current at the end). A bias that never starts keeps the model's gain at zero for the whole record, and ``gain_settle_ns`` is then the record's length after EN (6000 ns), printed with a note that it is a lower bound. Every printed figure is finite and the bench exits 0. With the dead-bias patch at tt the bench printed ``gain_settle_ns = 5999.3`` and ``gain_settled = 0``.
      - fault entry ``dead_bias_model``
    * - P6
      - The model as first planned had one frequency and no nonlinearity, so it could not make the long records (gain across the band, IM3 against level) that CI leaves to it.

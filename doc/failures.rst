@@ -97,3 +97,13 @@ LNA block intercept out of the third-order slope
 ------------------------------------------------
 
 The first two-tone run of the LNA alone used -33 and -27 dBm a tone, the iip3 bench's levels, and its IM3 rose by 3.63 dB per dB, which ``lncmeas.linearity.iip3`` refuses because higher orders already show at -27 dBm in the LNA's output current. The run now uses -39 and -33 dBm with a maximum step of 2 ps, so that the lower product, near -65 dBc, stays above the numerical floor. The slope is then 2.98 dB per dB and the block intercept -6.21 dBm at tt, near the whole converter's -7.01 dBm.
+
+Model bench lost the running bias under the dead-bias fault
+-----------------------------------------------------------
+
+The model's enabled-start bias run first relied on a ``.nodeset`` near the running state. Under the dead-bias patch the first ``.ci/run`` of the model found the zero-current state at ss_cold (3e-12 A a unit), and the bench stopped with an error instead of printing the dead bias's lower bound, so the ``dead_bias_model`` entry failed as an error. The enabled copy is now kicked by 20 uA into VBN for its first 200 ns, which a bias with a working or a broken start-up both leave in the running state.
+
+CI past 30 minutes with the model
+---------------------------------
+
+The first ``.ci/run`` with the model, the logic bench and the flow took 29 min 35 s, with other simulations sharing the machine. The model bench ran the conversion bench's deck unchanged after its block runs, 350 s a corner and again under the dead-bias fault. It now starts the whole converter first, beside the block runs, and runs it to 0.8 us, taking the IF over the last two 4 MHz periods and the port over the last 459 periods of 919 MHz.

@@ -21,6 +21,9 @@ TONE_HZ = 1e6
 PORT_VOLTS = 3.162e-3
 WINDOW = 1e-6
 MIXER_WINDOW = 0.5e-6
+WHOLE_WINDOW = 0.5e-6
+WHOLE_PORT_CYCLES = 459
+WHOLE_TRAN = "tran 5p 0.8u 0.29u 20p"
 SETTLE_DB = 1.0
 STARTED_SHARE = 0.5
 
@@ -222,6 +225,10 @@ class Runner:
 
     def run(self, name, body, params=None, models=BENCH_MODELS, outputs=()):
         """Run one deck and return the values that it printed."""
+        return self.finish(self.start(name, body, params, models, outputs))
+
+    def start(self, name, body, params=None, models=BENCH_MODELS, outputs=()):
+        """Write one deck and start ngspice on it in the background."""
         lines = body.splitlines()
         deck = [lines[0], f".include {self.header}", f".include {self.netlist}"]
         deck += [f".include {os.path.join(self.root, model)}" for model in models]
@@ -238,17 +245,26 @@ class Runner:
         for output in outputs:
             if os.path.exists(os.path.join(self.folder, output)):
                 os.remove(os.path.join(self.folder, output))
-        result = subprocess.run(["ngspice", "-b", path], cwd=self.folder, capture_output=True, text=True)
-        with open(os.path.join(self.folder, f"{name}.log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        failed = [line for line in (result.stdout + result.stderr).splitlines()
+        log = open(os.path.join(self.folder, f"{name}.log"), "w+")
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT,
+                                   text=True)
+        return name, process, log, outputs
+
+    def finish(self, started):
+        """Wait for a deck started by start, check it and return the values that it printed."""
+        name, process, log, outputs = started
+        code = process.wait()
+        log.seek(0)
+        text = log.read()
+        log.close()
+        failed = [line for line in text.splitlines()
                   if re.search(r"\berror\b|simulation\(s\) aborted|doAnalyses", line, re.IGNORECASE)]
-        if result.returncode != 0 or failed:
-            raise MeasurementError(f"ngspice failed on {name}: {failed[:3] or result.returncode}")
+        if code != 0 or failed:
+            raise MeasurementError(f"ngspice failed on {name}: {failed[:3] or code}")
         for output in outputs:
             if not os.path.isfile(os.path.join(self.folder, output)):
                 raise MeasurementError(f"{name} wrote no {output}")
-        return printed_values(result.stdout)
+        return printed_values(text)
 
     def deck(self, name):
         with open(os.path.join(self.root, "benches", "model", f"{name}.sp")) as handle:
@@ -415,15 +431,30 @@ def model_figures(record):
 
 # whole converter for comparison
 
-def whole_conversion(runner):
-    """Simulate the conversion bench's deck on the whole converter and return its gain in dB."""
+def start_whole_conversion(runner):
+    """Start the conversion bench's deck on the whole converter, shortened and without its own measures."""
     with open(os.path.join(runner.root, "benches", "conversion.sp")) as handle:
-        body = [line for line in handle.read().splitlines() if "/build/netlists/" not in line]
-    runner.run("conversion", "\n".join(body), models=(), outputs=("conversion.dat",))
+        body = [line for line in handle.read().splitlines() if "/build/netlists/" not in line
+                and line.split()[:1] not in (["meas"], ["let"], ["print"])]
+    tran = [index for index, line in enumerate(body) if line.split()[:1] == ["tran"]]
+    if len(tran) != 1:
+        raise MeasurementError(f"benches/conversion.sp holds {len(tran)} tran lines, not one")
+    body[tran[0]] = WHOLE_TRAN
+    return runner.start("conversion", "\n".join(body), models=(), outputs=("conversion.dat",))
+
+
+def whole_conversion(runner, started):
+    """Wait for the whole converter and return its conversion gain in dB.
+
+    The IF is taken over two 4 MHz periods at the end of the run and the
+    port over the 459 whole 919 MHz periods that end with it, because no
+    window shorter than 1 us holds whole periods of both.
+    """
+    runner.finish(started)
     data = runner.data("conversion.dat", ("port", "ifp", "ifn"))
     end = data["time"][-1]
-    port = tone(data["time"], data["port"], RF_HZ, end - WINDOW, end, 4 * RF_HZ).amplitude
-    output = tone(data["time"], data["ifp"] - data["ifn"], IF_HZ, end - WINDOW, end, 4 * RF_HZ).amplitude
+    port = tone(data["time"], data["port"], RF_HZ, end - WHOLE_PORT_CYCLES / RF_HZ, end, 4 * RF_HZ).amplitude
+    output = tone(data["time"], data["ifp"] - data["ifn"], IF_HZ, end - WHOLE_WINDOW, end, 4 * RF_HZ).amplitude
     if not port > 0 or not output > 0:
         raise MeasurementError("the whole converter gave no port or IF tone")
     return 20.0 * math.log10(output / port)
@@ -538,14 +569,18 @@ def main(arguments=None):
         return 0
 
     # parameters, model and comparison
+    whole = None
     try:
+        whole = None if options.no_whole else start_whole_conversion(runner)
         params, notes = block_parameters(runner)
         write_parameters(folder, params)
         cg_model, settle = model_figures(run_icarus(root, folder, "model_bench", MODEL_SOURCES, "model.dat",
                                                     ("port", "if", "gain_enabled", "gain_wake")))
-        cg_whole = None if options.no_whole else whole_conversion(runner)
+        cg_whole = None if whole is None else whole_conversion(runner, whole)
     except MeasurementError as error:
         print(f"error: model: {error}", file=sys.stderr)
+        if whole is not None and whole[1].poll() is None:
+            whole[1].kill()
         return 1
 
     # report

@@ -63,7 +63,7 @@ module lnc_model #(
   localparam real IfHz = 4e6;
 
   real bias, lna, follower, v_load, t_enable;
-  real front_end, compression, i_rf, i_if, z_load, shape;
+  real front_end, envelope_sq, compression, i_rf, i_if, z_load, shape;
 
   // Weight a first-order lag over one step
   function automatic real lag_step(input real tau_ns);
@@ -107,7 +107,10 @@ module lnc_model #(
     // LNA output current, envelope about the LO, with third-order compression
     shape = resonance(rf_hz);
     front_end = A_BALUN * G_LNA * shape * lna;
-    compression = 1.0 - (rf_i * rf_i + rf_q * rf_q) / (IIP3_V * IIP3_V);
+    // Hold the cubic at its peak, |X| = V_IIP3 / sqrt(3), so that it saturates rather than folds over
+    envelope_sq = rf_i * rf_i + rf_q * rf_q;
+    if (envelope_sq < IIP3_V * IIP3_V / 3.0) compression = 1.0 - envelope_sq / (IIP3_V * IIP3_V);
+    else compression = 2.0 / 3.0 * IIP3_V / $sqrt(3.0 * envelope_sq);
     i_rf = front_end * compression * rf_i;
 
     // commutation, 2/pi with the LO running, 1 when parked, and the parked tone

@@ -22,11 +22,12 @@ ren en_drive EN 100
 xbias VDDA VSS EN VBP VBN bias
 xloads VDDA VSS VBP VBN bias_loads
 
-* enabled start, guessed into the running state, because a bias whose start-up is broken also has the zero-current state
+* Kick the enabled copy with 20 uA into VBN for its first 200 ns, because a bias whose start-up is broken
+* also has the zero-current state, and the enabled-start parameters are those of a bias that runs.
 vdda_on VDDA_ON 0 {vdd}
 xbias_on VDDA_ON VSS VDDA_ON VBP_ON VBN_ON bias
 xloads_on VDDA_ON VSS VBP_ON VBN_ON bias_loads
-.nodeset v(VBP_ON)={vdd - 0.75} v(VBN_ON)=0.65
+ikick 0 VBN_ON pwl(0 20u 200n 20u 250n 0)
 
 .control
 set wr_singlescale

@@ -15,7 +15,7 @@ This is the RF front end of a microcontroller's sub-GHz receiver: a differential
 
 ## Results
 
-The figures below come from the sign-off run inside `.ci/run` in a clean clone of commit 246f086, which ended SIGNOFF OPEN for `lnc` and SIGNOFF PASS for `lna` and `mixer`. In that run every bench simulates the LNA and the mixer from their extracted layouts (Magic, capacitance only, with each transistor's fingers joined) and the other four blocks from their schematics with estimated wire loads. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The figures below come from the sign-off run inside `.ci/run` in a clean clone of commit 0e8cf7c with an empty HOME, whose transistor figures equal those of the earlier run on commit 246f086 to the last printed digit. It ended SIGNOFF PASS for `lna` and `mixer`, and SIGNOFF FAIL for `lnc` on one error: the dead-bias model fault stopped the model bench at ss_cold, which has since been repaired (`doc/failures.rst`), and no row's figure depends on it. In that run every bench simulates the LNA and the mixer from their extracted layouts (Magic, capacitance only, with each transistor's fingers joined) and the other four blocks from their schematics with estimated wire loads. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
 
 Conversion gain is 20 log10 of the 4 MHz differential IF amplitude over the 919 MHz amplitude at the balun's 50 ohm port node, over exactly 1 us. Where the input is not matched, the port node carries less than half the source EMF, so the conversion bench also prints the gain referred to EMF/2 (`cg_emf_db`), which is what a 50 ohm cascade would see.
 
@@ -37,8 +37,14 @@ Conversion gain is 20 log10 of the 4 MHz differential IF amplitude over the 919 
 | common-mode step overshoot (%) | stability | <= 20 | 3.5 | 2.4 | 3.1 | 4.7 |
 | bias start-up to 1 % (ns) | startup | <= 1000 | 41 | 62 | 56 | 31 |
 | mixer drawn alone: conversion gain (dB) | conversion (`mixer.toml`) | >= 14 | 26.16 | 26.53 | 27.12 | 25.04 |
+| model conversion gain (dB) | model | | 26.03 | 26.41 | 26.97 | 24.92 |
+| model minus transistors, conversion gain (dB) | model | <= 1 | 0.14 | 0.09 | 0.13 | 0.22 |
+| enable to model gain within 1 dB of final (ns) | model | <= 2000 | 1018 | 1450 | 1326 | 646 |
+| sequencer bench failures | logic | 0 | 0 | | | |
+| unknown outputs after reset | logic | 0 | 0 | | | |
+| route violations, setup and hold slack slow / fast (ns) | flow | 0, >= 0 | 0, 29.91 / 0.684 slow, 31.27 / 0.210 fast | | | |
 
-The IIP3 at ss_cold misses the specification's -12 dBm and is listed in `signoff/pending`, with the attempts in `doc/failures.rst`. The stretch IIP3 of -5 dBm is met only at ff_hot. At one crossing outside the locked corners (ff, 85 C, 1.62 V, high R and C) S11 and the LNA noise figure miss their limits, as `doc/crossings.rst` shows, and both are listed in `signoff/pending` with their cause. The model, the sequencer's own bench and flow, the model's dead-bias fault entry, the logic fault and the datasheet are not built yet and are listed there too.
+The IIP3 at ss_cold misses the specification's -12 dBm and is listed in `signoff/pending`, with the attempts in `doc/failures.rst`. The stretch IIP3 of -5 dBm is met only at ff_hot. At one crossing outside the locked corners (ff, 85 C, 1.62 V, high R and C) S11 and the LNA noise figure miss their limits, as `doc/crossings.rst` shows, and both are listed in `signoff/pending` with their cause. The datasheet is `doc/datasheet.rst`.
 
 ### Schematic against extracted
 
@@ -86,7 +92,7 @@ The `model` bench (`python3 -m lncmeas.model`) simulates each block alone at the
 
 | block run | deck | parameters |
 |---|---|---|
-| bias from power-down, and from an enabled start guessed into the running state with `.nodeset` | `benches/model/bias.sp` | whether it starts, dead time, lag, bias voltages for the other runs |
+| bias from power-down, and from an enabled start kicked into the running state by 20 uA into VBN for 200 ns | `benches/model/bias.sp` | whether it starts, dead time, lag, bias voltages for the other runs |
 | LNA from the port through the balun, and from the tester's fixture, into the parked switches, AC | `lna_ac.sp` | A_balun, G_LNA across the band, parked transconductance at 1 MHz, resting current |
 | parked mixer load and followers, AC from current sources | `load.sp` | R_L, C_L, A_IF, IF common mode |
 | mixer with the LO buffer and the bench LO, driven by current sources for the LNA's drains | `mixer.sp` | eta |
@@ -167,7 +173,7 @@ These targets run outside CI:
 
 ## CPU time
 
-The whole `.ci/run` of the results above took 17 min 53 s on eight cores, with the three configurations side by side (lnc's spec check 924 s, its two faults 128 s). Wall time of each bench's ngspice run at tt (powerdown at ff_hot) in that run, with eight runs sharing eight cores, so each is close to its CPU time:
+The whole `.ci/run` of the results above (run B) took 29 min 35 s on eight cores, with the three configurations side by side and other simulations sharing the machine for part of it (lnc's spec check 1297 s, its four faults 456 s). The model bench then ran the conversion deck unchanged after its block runs, 350 s a corner and again under the dead-bias fault, so it now starts a shortened copy of that deck beside its block runs (`doc/failures.rst`), which takes about 2 minutes a corner in all. Wall time of each bench's ngspice run at tt (powerdown at ff_hot) in the earlier run on commit 246f086 unless the row says otherwise, with eight runs sharing eight cores, so each is close to its CPU time:
 
 | bench | seconds |
 |---|---|
@@ -179,6 +185,9 @@ The whole `.ci/run` of the results above took 17 min 53 s on eight cores, with t
 | comparator | 11 |
 | sparam, noise, startup, powerdown | under 5 each |
 | conversion in `mixer.toml` | 357 |
+| model, from `signoff sim signoff/lnc.toml model --corner tt` alone, block runs beside the shortened whole converter | 125 |
+| flow, in run B, two threads | 161 |
+| logic, in run B | 65 |
 
 The long transients use a maximum time step of 20 ps (conversion, wakeup) and 4 ps (iip3). The comparison below ran each deck at tt on the schematic with its old step (5 ps, 5 ps and 2 ps) and with the new one, both on commit b245d3c's circuits in one session, with `signoff sim signoff/lnc.toml BENCH --corner tt`. No figure moved by more than 0.004 dB or 0.05 %. The times are from a shared machine and show the ratio only.
 
