@@ -562,11 +562,7 @@ def main(arguments=None):
         except MeasurementError as error:
             print(f"error: model: {error}", file=sys.stderr)
             return 1
-        for name, value in params.items():
-            _progress(f"model: {name} = {value:.6g}")
-        for name, value in figures:
-            print(f"{name} = {value:.6g}")
-        return 0
+        return report(params, figures)
 
     # parameters, model and comparison
     whole = None
@@ -592,6 +588,11 @@ def main(arguments=None):
     if cg_whole is not None:
         figures += [("cg_whole_db", cg_whole), ("cg_error_db", abs(cg_model - cg_whole))]
     figures += [(name.lower(), value) for name, value in notes.items()]
+    return report(params, figures)
+
+
+def report(params, figures):
+    """Print the parameters as progress and the figures for signoff, refusing any that is not finite."""
     for name, value in figures:
         if not np.isfinite(value):
             print(f"error: model: {name} is not finite", file=sys.stderr)

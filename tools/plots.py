@@ -11,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from lncmeas import MeasurementError, iip3, read_wrdata, running_mean, tone  # noqa: E402
+from lncmeas.model import read_table  # noqa: E402
 
 try:
     import matplotlib
@@ -63,33 +64,6 @@ def run_view(folder):
     if not extracted:
         return f"{CORNER}, schematic"
     return f"{CORNER}, extracted {' and '.join(extracted)}"
-
-
-def read_records(path, columns):
-    """Read a model record: a header line of names, then rows of finite numbers."""
-    if not os.path.isfile(path):
-        raise PlotError(f"{path}: no such file (make records writes it)")
-    with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
-    if not lines:
-        raise PlotError(f"{path}: file is empty")
-    header, rows = lines[0], lines[1:]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise PlotError(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
-    if len(rows) < 2:
-        raise PlotError(f"{path}: fewer than two rows")
-    table = np.empty((len(rows), len(header)))
-    for index, row in enumerate(rows):
-        if len(row) != len(header):
-            raise PlotError(f"{path}:{index + 2}: {len(row)} values where the header names {len(header)}")
-        try:
-            table[index] = [float(word) for word in row]
-        except ValueError:
-            raise PlotError(f"{path}:{index + 2}: cannot read '{' '.join(row)[:60]}'") from None
-    if not np.all(np.isfinite(table)):
-        raise PlotError(f"{path}: value that is not finite")
-    return {name: table[:, header.index(name)] for name in columns}
 
 
 def new_figure(rows=1, heights=None):
@@ -246,7 +220,7 @@ def draw_selftest(runs, records, out):
 
 
 def draw_cg_band(runs, records, out):
-    data = read_records(os.path.join(records, "model_band.dat"), ("rf_hz", "cg_db"))
+    data = read_table(os.path.join(records, "model_band.dat"), ("rf_hz", "cg_db"))
     figure, (axis,) = new_figure()
 
     # gain against the limit, IF held at 4 MHz
@@ -264,7 +238,7 @@ def draw_cg_band(runs, records, out):
 
 
 def draw_im3(runs, records, out):
-    data = read_records(os.path.join(records, "model_im3.dat"), ("tone_dbm", "fund_dbv", "im3_dbv"))
+    data = read_table(os.path.join(records, "model_im3.dat"), ("tone_dbm", "fund_dbv", "im3_dbv"))
     order = np.argsort(data["tone_dbm"])
     level, fundamental, product = (data[name][order] for name in ("tone_dbm", "fund_dbv", "im3_dbv"))
 
