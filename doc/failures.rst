@@ -106,4 +106,4 @@ The model's enabled-start bias run first relied on a ``.nodeset`` near the runni
 CI past 30 minutes with the model
 ---------------------------------
 
-The first ``.ci/run`` with the model, the logic bench and the flow took 29 min 35 s, with other simulations sharing the machine. The model bench ran the conversion bench's deck unchanged after its block runs, 350 s a corner and again under the dead-bias fault. It now starts the whole converter first, beside the block runs, and runs it to 0.8 us, taking the IF over the last two 4 MHz periods and the port over the last 459 periods of 919 MHz.
+The first ``.ci/run`` with the model, the logic bench and the flow took 29 min 35 s, with other simulations sharing the machine. The model bench ran the conversion bench's deck unchanged after its block runs, 350 s a corner and again under the dead-bias fault. It now starts the whole converter first, beside the block runs, and runs it to 0.8 us, taking the IF over the last two 4 MHz periods and the port over the last 459 periods of 919 MHz. The next run, on commit 997eb20, passed in 28 min 30 s on an otherwise idle machine, and most of its 356 s of faults went to the dead-bias model fault's whole-converter runs, so the bench now skips the whole converter when the bias never starts from power-down, where there is no working state to compare.

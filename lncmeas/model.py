@@ -293,8 +293,8 @@ def _need(values, name, deck):
     return values[name]
 
 
-def block_parameters(runner):
-    """Simulate each block alone and return the model's parameters and the figures behind them."""
+def bias_parameters(runner):
+    """Simulate the bias alone and return its parameters and the figures behind them."""
     params, notes = {}, {}
 
     # bias from power-down and from an enabled start
@@ -319,6 +319,14 @@ def block_parameters(runner):
     idd_off = time_average(bias["time"], bias["idd"], 0.5e-6, BIAS_ENABLE)
     idd_on = time_average(bias["time"], bias["own_on"], end - 0.5e-6, end)
     notes.update(vbn_v=vbn, vbp_v=vbp, i_unit_ua=1e6 * unit_final)
+    params.update(IDD_ON=idd_on, IDD_OFF=idd_off)
+    return params, notes
+
+
+def chain_parameters(runner, params, notes):
+    """Simulate the LNA, mixer, followers and comparator alone, biased as the enabled-start bias left them."""
+    vbn, vbp = notes["vbn_v"], notes["vbp_v"]
+    idd_on, idd_off = params["IDD_ON"], params["IDD_OFF"]
 
     # LNA from the port and from the tester's pins, into the parked switches
     printed = runner.run("lna_ac", runner.deck("lna_ac"), {"vbn": vbn},
@@ -382,6 +390,11 @@ def block_parameters(runner):
 
     params.update(IDD_ON=idd_on, IDD_OFF=idd_off)
     return params, notes
+
+
+def block_parameters(runner):
+    """Simulate each block alone and return the model's parameters and the figures behind them."""
+    return chain_parameters(runner, *bias_parameters(runner))
 
 
 # model in Icarus
@@ -565,10 +578,13 @@ def main(arguments=None):
         return report(params, figures)
 
     # parameters, model and comparison
+    # A bias that never starts from power-down leaves the converter no working state to compare.
     whole = None
     try:
-        whole = None if options.no_whole else start_whole_conversion(runner)
-        params, notes = block_parameters(runner)
+        params, notes = bias_parameters(runner)
+        if notes["bias_started"] and not options.no_whole:
+            whole = start_whole_conversion(runner)
+        params, notes = chain_parameters(runner, params, notes)
         write_parameters(folder, params)
         cg_model, settle = model_figures(run_icarus(root, folder, "model_bench", MODEL_SOURCES, "model.dat",
                                                     ("port", "if", "gain_enabled", "gain_wake")))
@@ -580,6 +596,8 @@ def main(arguments=None):
         return 1
 
     # report
+    if whole is None and not options.no_whole:
+        print("model: the bias never started, so the whole converter was not run and cg_error_db is not printed")
     if not settle.settled:
         print(f"model: the gain never came within {SETTLE_DB:g} dB of its enabled-start value, "
               f"so gain_settle_ns is the run length after EN, a lower bound")

@@ -99,7 +99,7 @@ The `model` bench (`python3 -m lncmeas.model`) simulates each block alone at the
 | LNA and followers after a bias step | `lna_wake.sp` | LNA and follower lags, powered-down common mode |
 | comparator ramp at the IF common mode | `comparator.sp` | V_TH |
 
-It writes the parameters, runs `model/bench.sv` in Icarus with one model started enabled and one from power-down, and then runs the conversion bench's deck on the whole converter. `cg_error_db` is the magnitude of the model's conversion gain minus the transistors', and `gain_settle_ns` is the time after EN until the model's gain stays within 1 dB of the gain of the enabled-start model. If the bias never starts, the gain stays at zero, and `gain_settle_ns` is the record's 6000 ns after EN, a lower bound that the bench says is one. The CI bench leaves out the third-order term, which would move the gain at -40 dBm by under 0.01 dB.
+It writes the parameters, runs `model/bench.sv` in Icarus with one model started enabled and one from power-down, and then runs the conversion bench's deck on the whole converter. `cg_error_db` is the magnitude of the model's conversion gain minus the transistors', and `gain_settle_ns` is the time after EN until the model's gain stays within 1 dB of the gain of the enabled-start model. If the bias never starts, the gain stays at zero, and `gain_settle_ns` is the record's 6000 ns after EN, a lower bound that the bench says is one. Such a converter has no working state to compare, so the bench then skips the whole converter and prints no `cg_error_db`, which leaves `model_agreement` unmeasured and failed. The CI bench leaves out the third-order term, which would move the gain at -40 dBm by under 0.01 dB.
 
 `make records` runs the `model_records` bench at every corner. It adds a two-tone run of the LNA alone at -39 and -33 dBm for the third-order term and runs `model/records.sv`, which sweeps the RF from 0.8 to 1.0 GHz with the IF held at 4 MHz and raises two tones at 919 and 921 MHz in 3 dB steps. `doc/records.rst` holds the figures of the last run, failures too.
 
@@ -130,7 +130,7 @@ The pictures are made by `make images` (`tools/layout_png.py`, KLayout) from the
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), xschem, Magic, KLayout, ngspice 45 with XSPICE and Icarus co-simulation, Icarus Verilog, Python 3 with NumPy, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification's limits. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), xschem, Magic, KLayout, ngspice 45 with XSPICE and Icarus co-simulation, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification's limits. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
 Build everything and run the conversion bench at the typical corner:
 
@@ -173,7 +173,7 @@ These targets run outside CI:
 
 ## CPU time
 
-The whole `.ci/run` of the results above (run B) took 29 min 35 s on eight cores, with the three configurations side by side and other simulations sharing the machine for part of it (lnc's spec check 1297 s, its four faults 456 s). The model bench then ran the conversion deck unchanged after its block runs, 350 s a corner and again under the dead-bias fault, so it now starts a shortened copy of that deck beside its block runs (`doc/failures.rst`), which takes about 2 minutes a corner in all. Wall time of each bench's ngspice run at tt (powerdown at ff_hot) in the earlier run on commit 246f086 unless the row says otherwise, with eight runs sharing eight cores, so each is close to its CPU time:
+The whole `.ci/run` of the results above (run B) took 29 min 35 s on eight cores, with the three configurations side by side and other simulations sharing the machine for part of it (lnc's spec check 1297 s, its four faults 456 s). The model bench then ran the conversion deck unchanged after its block runs, 350 s a corner and again under the dead-bias fault, so it now starts a shortened copy of that deck beside its block runs, which takes about 2 minutes a corner in all. With that change the `.ci/run` on commit 997eb20 passed in 28 min 30 s on an otherwise idle machine (lnc's spec check 1326 s, its faults 356 s). The bench now also skips the whole converter when the bias never starts, which shortens the dead-bias model fault (`doc/failures.rst`). Wall time of each bench's ngspice run at tt (powerdown at ff_hot) in the earlier run on commit 246f086 unless the row says otherwise, with eight runs sharing eight cores, so each is close to its CPU time:
 
 | bench | seconds |
 |---|---|
