@@ -11,13 +11,11 @@ import numpy as np
 
 from .common import MeasurementError, series, time_average
 from .linearity import available_dbm, iip3
+from .post import IF_HZ, RF_HZ, two_tone_levels
 from .settling import Settling
 from .spectrum import tone
 from .wrdata import read_wrdata
 
-RF_HZ = 919e6
-IF_HZ = 4e6
-TONE_HZ = 1e6
 PORT_VOLTS = 3.162e-3
 WINDOW = 1e-6
 MIXER_WINDOW = 0.5e-6
@@ -39,9 +37,6 @@ MODEL_SOURCES = ("model/lnc.sv", "model/bench.sv")
 RECORD_SOURCES = ("model/lnc.sv", "model/records.sv")
 LINEAR_IIP3_V = 1e3
 
-TONES_HZ = (905e6, 925e6)
-IM3_HZ = (885e6, 945e6)
-IIP3_WINDOW = 200e-9
 RECORD_SEGMENT = 1.5e-6
 RECORD_TONES_HZ = (4e6, 6e6)
 RECORD_IM3_HZ = (2e6, 8e6)
@@ -482,16 +477,11 @@ def third_order(runner, vbn):
     ports, powers, fundamentals, products = [], [], [], []
     for name in ("lna_iip3_low.dat", "lna_iip3_high.dat"):
         data = runner.data(name, ("emf", "port", "out"))
-        time = data["time"]
-        start, stop, highest = time[-1] - IIP3_WINDOW, time[-1], 3 * IM3_HZ[1]
-        emf = [tone(time, data["emf"], freq, start, stop, highest).amplitude for freq in TONES_HZ]
-        port = [tone(time, data["port"], freq, start, stop, highest).amplitude for freq in TONES_HZ]
-        fundamental = [tone(time, data["out"], freq, start, stop, highest).amplitude for freq in TONES_HZ]
-        product = [tone(time, data["out"], freq, start, stop, highest).amplitude for freq in IM3_HZ]
-        powers.append(available_dbm(np.sqrt(np.mean(np.square(emf)))))
-        ports.append(10.0 * np.log10(np.mean(np.square(port))))
-        fundamentals.append(10.0 * np.log10(np.mean(np.square(fundamental))))
-        products.append(20.0 * np.log10(max(product)))
+        fundamental, product, (emf, port) = two_tone_levels(data["time"], data["out"], (data["emf"], data["port"]))
+        powers.append(available_dbm(emf))
+        ports.append(20.0 * np.log10(port))
+        fundamentals.append(fundamental)
+        products.append(product)
     port_db = iip3(ports, fundamentals, products).iip3_dbm
     return 10.0 ** (port_db / 20.0), iip3(powers, fundamentals, products).iip3_dbm
 

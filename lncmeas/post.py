@@ -120,22 +120,13 @@ def intermodulation(folder, options):
     powers, fundamentals, products = [], [], []
     for name in IIP3_FILES:
         data = _read(folder, name, ("emf", "outp", "outn"))
-        time = data["time"]
-        start, stop = time[-1] - IIP3_WINDOW, time[-1]
-        highest = 3 * IM3_HZ[1]
-
-        # input tones
-        emf = [tone(time, data["emf"], freq, start, stop, highest).amplitude for freq in TONES_HZ]
-        powers.append(available_dbm(np.sqrt(np.mean(np.square(emf))), PORT_OHMS))
-
-        # output tones and products
-        output = data["outp"] - data["outn"]
-        fundamental = [tone(time, output, freq, start, stop, highest).amplitude for freq in TONES_HZ]
-        product = [tone(time, output, freq, start, stop, highest).amplitude for freq in IM3_HZ]
-        if min(fundamental) <= 0 or max(product) <= 0:
-            raise MeasurementError(f"{name}: a tone or product is exactly zero")
-        fundamentals.append(10.0 * np.log10(np.mean(np.square(fundamental))))
-        products.append(20.0 * np.log10(max(product)))
+        try:
+            fundamental, product, (emf,) = two_tone_levels(data["time"], data["outp"] - data["outn"], (data["emf"],))
+        except MeasurementError as error:
+            raise MeasurementError(f"{name}: {error}") from None
+        powers.append(available_dbm(emf, PORT_OHMS))
+        fundamentals.append(fundamental)
+        products.append(product)
         _progress(f"iip3: {name} input {powers[-1]:.2f} dBm, IM3 {products[-1] - fundamentals[-1]:.1f} dBc")
 
     result = iip3(powers, fundamentals, products)
@@ -144,6 +135,24 @@ def intermodulation(folder, options):
             ("im3_slope", result.slope),
             ("pin_low_dbm", min(powers)),
             ("pin_high_dbm", max(powers))]
+
+
+def two_tone_levels(time, output, sources):
+    """Return (fundamental, IM3, source amplitudes) over the last IIP3_WINDOW of a two-tone run.
+
+    The fundamental is the mean power of the 905 and 925 MHz tones of
+    output and IM3 the larger of its 885 and 945 MHz products, both in dB
+    of its unit. Each source's amplitude is the RMS of its two tones.
+    """
+    start, stop = time[-1] - IIP3_WINDOW, time[-1]
+    highest = 3 * IM3_HZ[1]
+    fundamental = [tone(time, output, freq, start, stop, highest).amplitude for freq in TONES_HZ]
+    product = [tone(time, output, freq, start, stop, highest).amplitude for freq in IM3_HZ]
+    if min(fundamental) <= 0 or max(product) <= 0:
+        raise MeasurementError("a tone or product is exactly zero")
+    amplitudes = [np.sqrt(np.mean(np.square([tone(time, source, freq, start, stop, highest).amplitude
+                                             for freq in TONES_HZ]))) for source in sources]
+    return 10.0 * np.log10(np.mean(np.square(fundamental))), 20.0 * np.log10(max(product)), amplitudes
 
 
 def stability(folder, options):
