@@ -79,6 +79,17 @@ def save(figure, out, name):
     print(f"plots: wrote {os.path.relpath(path, ROOT)} ({os.path.getsize(path) // 1024} kB)", flush=True)
 
 
+def finish(figure, axis, out, name, xlabel, ylabel, title):
+    """Label a single-axis curve, grid it, put its legend in the lower right corner and save it."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title)
+    axis.grid(True, alpha=0.4)
+    axis.legend(loc="lower right")
+    figure.tight_layout()
+    save(figure, out, name)
+
+
 def mark_band(axis):
     axis.axvspan(BAND_HZ[0] / 1e6, BAND_HZ[1] / 1e6, color="tab:green", alpha=0.08, label="0.8 to 1.0 GHz")
 
@@ -92,13 +103,8 @@ def draw_s11(runs, records, out):
     mark_band(axis)
     axis.plot(data["frequency"] / 1e6, data["s11_db_curve"], color="tab:blue", label="S11")
     axis.axhline(S11_LIMIT_DB, color="tab:red", linestyle="--", label="limit, -9 dB")
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("S11 (dB)")
-    axis.set_title(f"S11 at the 50 ohm port through the balun ({run_view(folder)})")
-    axis.grid(True, alpha=0.4)
-    axis.legend(loc="lower right")
-    figure.tight_layout()
-    save(figure, out, "s11.png")
+    finish(figure, axis, out, "s11.png", "frequency (MHz)", "S11 (dB)",
+           f"S11 at the 50 ohm port through the balun ({run_view(folder)})")
 
 
 def draw_nf(runs, records, out):
@@ -111,13 +117,8 @@ def draw_nf(runs, records, out):
               label="LNA noise figure")
     axis.axhline(NF_LIMIT_DB, color="tab:red", linestyle="--", label="limit at 915 MHz, 5 dB")
     axis.set_ylim(0.0, NF_LIMIT_DB + 1.0)
-    axis.set_xlabel("frequency (MHz)")
-    axis.set_ylabel("noise figure (dB)")
-    axis.set_title(f"LNA noise figure from the 50 ohm port, source at 290 K ({run_view(folder)})")
-    axis.grid(True, alpha=0.4)
-    axis.legend(loc="lower right")
-    figure.tight_layout()
-    save(figure, out, "nf.png")
+    finish(figure, axis, out, "nf.png", "frequency (MHz)", "noise figure (dB)",
+           f"LNA noise figure from the 50 ohm port, source at 290 K ({run_view(folder)})")
 
 
 def sliding_gain(data):
@@ -228,13 +229,8 @@ def draw_cg_band(runs, records, out):
               label="conversion gain, IF at 4 MHz")
     axis.axhline(CG_LIMIT_DB, color="tab:red", linestyle="--", label="limit at 919 MHz, 14 dB")
     axis.set_ylim(min(CG_LIMIT_DB - 4.0, data["cg_db"].min() - 2.0), data["cg_db"].max() + 4.0)
-    axis.set_xlabel("RF frequency (MHz)")
-    axis.set_ylabel("conversion gain (dB)")
-    axis.set_title(f"Conversion gain across the band (model, {CORNER} parameters)")
-    axis.grid(True, alpha=0.4)
-    axis.legend(loc="lower right")
-    figure.tight_layout()
-    save(figure, out, "cg_band.png")
+    finish(figure, axis, out, "cg_band.png", "RF frequency (MHz)", "conversion gain (dB)",
+           f"Conversion gain across the band (model, {CORNER} parameters)")
 
 
 def draw_im3(runs, records, out):
@@ -257,13 +253,9 @@ def draw_im3(runs, records, out):
                   xytext=(10, -18))
     axis.set_xlim(level[0] - 2.0, max(level[-1], found.iip3_dbm) + 12.0)
     axis.set_ylim(product.min() - 5.0, max(fundamental.max(), output) + 8.0)
-    axis.set_xlabel("available power of each tone at the port (dBm)")
-    axis.set_ylabel("IF amplitude (dBV, peak differential)")
-    axis.set_title(f"Two-tone output and third-order product (model, {CORNER} parameters)")
-    axis.grid(True, alpha=0.4)
-    axis.legend(loc="lower right")
-    figure.tight_layout()
-    save(figure, out, "im3.png")
+    finish(figure, axis, out, "im3.png", "available power of each tone at the port (dBm)",
+           "IF amplitude (dBV, peak differential)",
+           f"Two-tone output and third-order product (model, {CORNER} parameters)")
 
 
 PLOTS = {"s11": draw_s11, "nf": draw_nf, "wakeup": draw_wakeup, "selftest": draw_selftest,
