@@ -78,7 +78,7 @@ test: all
 main: all
 	signoff sim signoff/lnc.toml conversion --corner tt
 
-# each block's shortest bench at the process, supply, temperature and R/C crossings
+# the crossings of process, supply, temperature and R/C, each point with its own benches
 crossings:
 	tools/crossings.py
 
