@@ -1,0 +1,4 @@
+* a capacitor whose value cannot be read
+.subckt cell A B VSS
+C0 A B one
+.ends
