@@ -7,10 +7,15 @@ VDDC VDDC 0 {vdd}
 VDDL VDDL 0 {vdd}
 VSS VSS 0 0
 VEN EN 0 {vdd}
+
+* bias-current setting, nominal unless a setting deck overrides it
+.param iset1=0 iset0=1
+viset1 ISET1 0 {iset1*vdd}
+viset0 ISET0 0 {iset0*vdd}
 VENLOW ENLOW 0 0
 VCM CM 0 0.7
 
-xbias VDDA VSS EN VBP VBN bias
+xbias VDDA VSS EN ISET1 ISET0 VBP VBN SEL_B SEL_C bias
 
 * Sweep -300 mV to +300 mV and back, split between the inputs
 VRAMPP RAMPP CM PWL(0 -0.15 1u -0.15 11u 0.15 21u -0.15)

@@ -18,6 +18,11 @@
 * supplies and controls
 vdda VDDA 0 {vdd}
 ven EN 0 {vdd}
+
+* bias-current setting, nominal unless a setting deck overrides it
+.param iset1=0 iset0=1
+viset1 ISET1 0 {iset1*vdd}
+viset0 ISET0 0 {iset0*vdd}
 vpark PARK 0 0
 vstate PARK_STATE 0 0
 
@@ -27,7 +32,7 @@ rport emf port 50 temp=16.85
 xbalun port RFP RFN balun
 
 xlo LOP LON lo_source
-xdut VDDA 0 RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP lnc
+xdut VDDA 0 RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP ISET1 ISET0 lnc
 xload IFP IFN if_load
 ccmp CMP 0 5f
 

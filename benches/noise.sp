@@ -17,6 +17,11 @@
 * supplies and controls, switches parked in state A
 vdda VDDA 0 {vdd}
 ven EN 0 {vdd}
+
+* bias-current setting, nominal unless a setting deck overrides it
+.param iset1=0 iset0=1
+viset1 ISET1 0 {iset1*vdd}
+viset0 ISET0 0 {iset0*vdd}
 vpark PARK 0 {vdd}
 vstate PARK_STATE 0 0
 
@@ -41,7 +46,7 @@ vlo lo 0 0
 rlop lo LOP 50
 rlon lo LON 50
 
-xdut VDDA 0 RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP lnc
+xdut VDDA 0 RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP ISET1 ISET0 lnc
 xload IFP IFN if_load
 ccmp CMP 0 5f
 

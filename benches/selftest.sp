@@ -21,7 +21,7 @@ vvccd VCCD 0 {vccd}
 
 * converter with the tester on its pins
 xtester RFP RFN tester cboard=10n
-xlnc VDDA VSS RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP lnc
+xlnc VDDA VSS RFP RFN LOP LON EN PARK PARK_STATE IFP IFN CMP ISET1 ISET0 lnc
 xload IFP IFN if_load
 
 * Hold the LO inputs low with plain resistors, because a pulse source at zero swing still
@@ -34,6 +34,11 @@ rlon LON 0 50
 
 * power down from 0.1 to 1.1 us, then START 30 us after enable and 150 ns before a SYNC edge
 ven EN 0 pulse({vdd} 0 0.1u 100p 100p 1u 1)
+
+* bias-current setting, nominal unless a setting deck overrides it
+.param iset1=0 iset0=1
+viset1 ISET1 0 {iset1*vdd}
+viset0 ISET0 0 {iset0*vdd}
 vstart START 0 pulse(0 {vccd} 31.1u 100p 100p 1u 1)
 vrst RST_N 0 pulse(0 {vccd} 0.5u 100p 100p 1 1)
 vclk CLK 0 pulse(0 {vccd} 0 100p 100p {0.5/16.3meg - 100p} {1/16.3meg})

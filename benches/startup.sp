@@ -5,9 +5,14 @@
 VDDA VDDA 0 {vdd}
 VSS VSS 0 0
 VEN EN_DRIVE 0 PWL(0 0 100n 0 101n {vdd})
+
+* bias-current setting, nominal unless a setting deck overrides it
+.param iset1=0 iset0=1
+viset1 ISET1 0 {iset1*vdd}
+viset0 ISET0 0 {iset0*vdd}
 REN EN_DRIVE EN 100
 
-xbias VDDA VSS EN VBP VBN bias
+xbias VDDA VSS EN ISET1 ISET0 VBP VBN SEL_B SEL_C bias
 
 * Load VBP with the comparator and spare mirror gates, 8 units
 XLOADP LOADP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -19,13 +19,13 @@ cvbn VBN VSS 100f
 * powered down, then enabled at t_enable
 ven en_drive 0 pwl(0 0 {t_enable} 0 {t_enable + 100p} {vdd})
 ren en_drive EN 100
-xbias VDDA VSS EN VBP VBN bias
+xbias VDDA VSS EN VSS VDDA VBP VBN SEL_B SEL_C bias
 xloads VDDA VSS VBP VBN bias_loads
 
 * Kick the enabled copy with 20 uA into VBN for its first 200 ns, because a bias whose start-up is broken
 * also has the zero-current state, and the enabled-start parameters are those of a bias that runs.
 vdda_on VDDA_ON 0 {vdd}
-xbias_on VDDA_ON VSS VDDA_ON VBP_ON VBN_ON bias
+xbias_on VDDA_ON VSS VDDA_ON VSS VDDA_ON VBP_ON VBN_ON SEL_B_ON SEL_C_ON bias
 xloads_on VDDA_ON VSS VBP_ON VBN_ON bias_loads
 ikick 0 VBN_ON pwl(0 20u 200n 20u 250n 0)
 

@@ -19,7 +19,7 @@ vrf2 mid 0 dc 0 sin(0 {tone_emf} 925e6)
 rport emf port 50
 xbalun port RFP RFN balun
 xpins VSS RFP RFN pin_loads
-xlna VDDA VSS RFP RFN OUTP OUTN VBN lna
+xlna VDDA VSS RFP RFN OUTP OUTN VBN VDDA VSS lna
 vsensep OUTP OUTP_M 0
 vsensen OUTN OUTN_M 0
 xroute VSS OUTP_M OUTN_M core_route

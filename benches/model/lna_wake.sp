@@ -12,7 +12,7 @@ vlon LON_G 0 0
 rport port 0 50
 xbalun port RFP RFN balun
 xpins VSS RFP RFN pin_loads
-xlna VDDA VSS RFP RFN OUTP OUTN VBN lna
+xlna VDDA VSS RFP RFN OUTP OUTN VBN VDDA VSS lna
 xroute VSS OUTP OUTN core_route
 xmixer VDDA VSS OUTP OUTN LOP_G LON_G IFP_I IFN_I mixer
 
