@@ -248,8 +248,8 @@ C {lab_pin.sym} 660 1070 0 1 {name=l102 lab=INJECT}
 C {lab_pin.sym} 620 1040 0 0 {name=l103 lab=EN_N}
 C {lab_pin.sym} 660 1010 0 1 {name=l104 lab=VDDA}
 C {lab_pin.sym} 660 1040 0 1 {name=l105 lab=VDDA}
-T {start-up current into the amplifier output} 1000 970 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 960 1040 0 0 {name=MP9 L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {start-up current into the amplifier output, about 40 uA} 1000 970 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 960 1040 0 0 {name=MP9 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
