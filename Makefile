@@ -12,11 +12,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 EXTRACTED := $(LAYOUTS:build/layout/%.gds=build/extracted/%.merged.spice)
 
-.PHONY: all netlists rtl layout extracted images schematics test main crossings clean
+.PHONY: all netlists rtl decks layout extracted images schematics test main crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlists rtl layout extracted
+all: netlists rtl decks layout extracted
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,10 @@ build/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+# copies of the bench decks in the other bias-current settings, rewritten only when they change
+decks:
+	tools/setting_decks.py build/benches
 
 layout: $(LAYOUTS)
 

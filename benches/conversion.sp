@@ -39,7 +39,7 @@ ccmp CMP 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(emf) v(port) v(ifp) v(ifn) v(xdut.ifp_i) v(xdut.ifn_i) i(vdda)
+save v(emf) v(port) v(ifp) v(ifn) v(xdut.ifp_i) v(xdut.ifn_i) v(vdda) i(vdda)
 tran 5p 1.3u 0.29u 20p
 wrdata conversion.dat v(port) v(ifp) v(ifn) v(emf)
 meas tran idd_a avg i(vdda) from=0.3u to=1.3u
@@ -47,9 +47,11 @@ meas tran ifp_i avg v(xdut.ifp_i) from=0.3u to=1.3u
 meas tran ifn_i avg v(xdut.ifn_i) from=0.3u to=1.3u
 meas tran ifp_o avg v(ifp) from=0.3u to=1.3u
 meas tran ifn_o avg v(ifn) from=0.3u to=1.3u
+meas tran vdda_v avg v(vdda) from=0.3u to=1.3u
 let idd_ma = -1e3*idd_a
 let if_cm_v = (ifp_i + ifn_i)/2
 let sink_vds_v = (ifp_o + ifn_o)/2
-print idd_ma if_cm_v sink_vds_v
+let load_drop_v = vdda_v - if_cm_v
+print idd_ma if_cm_v sink_vds_v load_drop_v
 .endc
 .end

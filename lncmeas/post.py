@@ -11,7 +11,7 @@ from .linearity import available_dbm, iip3
 from .rf import T0, dsb_nf_db, noise_shares, thermal_noise_sq
 from .settling import settling_time
 from .spectrum import tone
-from .step import overshoot_against_reference
+from .step import edges, overshoot_against_reference
 from .wrdata import read_wrdata
 
 RF_HZ = 919e6
@@ -33,6 +33,10 @@ NOISE_FILES = ("noise_rf.dat", "noise_if.dat")
 NOISE_PORT = "rport"
 NOISE_SOURCE = ("rsrc_p", "rsrc_n")
 NOISE_FRONT_END = ".xlna."
+
+SETTING_STEPS = ("high_linearity", "low_power")
+SETTING_FINAL_WINDOW = 500e-9
+CMP_LEVEL = 0.5
 
 STABILITY_STEP = 1e-9
 STABILITY_PLATEAU = (1e-9, 4e-9)
@@ -91,6 +95,46 @@ def wakeup(folder, options):
 
     gain = _conversion_gain("cg_2us_db", run, enable + WAKE_GAIN_DELAY)[0]
     return [("t_wake_ns", max(times.values())), *times.items(), ("wake_settled", float(settled)), gain]
+
+
+def setting_change(folder, options):
+    """Settling after a change of bias-current setting, and comparator edges during it.
+
+    Each step from nominal has setting_SETTING.dat (idd, ifcm, and cmp as
+    a share of VDDA) with the change at --step, and setting_SETTING_final.dat
+    (idd, ifcm), a run started in that setting whose mean over its last
+    500 ns gives the final values. t_SETTING_ns is the later settling time
+    of idd and ifcm (1% band, 50 ns running mean) after the change, and
+    t_setting_ns the larger of the two steps. A signal still outside the
+    band at the end gives the run length after the change, a lower bound,
+    and setting_settled = 0. cmp_edges counts the crossings of half VDDA
+    after the change in both steps.
+    """
+    figures, settled, cmp_edges = [], True, 0
+    for setting in SETTING_STEPS:
+        final_run = _read(folder, f"setting_{setting}_final.dat", ("idd", "ifcm"))
+        run = _read(folder, f"setting_{setting}.dat", ("idd", "ifcm", "cmp"))
+
+        # settling of supply current and IF common mode
+        times = []
+        for name in ("idd", "ifcm"):
+            end = final_run["time"][-1]
+            final = time_average(final_run["time"], final_run[name], end - SETTING_FINAL_WINDOW, end)
+            found = settling_time(run["time"], run[name], final, WAKE_TOLERANCE, WAKE_MEAN_WINDOW, options.step)
+            if not found.settled:
+                _progress(f"setting_change: {setting} {name} is still outside 1% of {final:.6g} at the end of the run")
+            _progress(f"setting_change: {setting} {name} settles to {final:.6g} in {1e9 * found.time:.1f} ns")
+            times.append(1e9 * found.time)
+            settled = settled and found.settled
+        figures.append((f"t_{setting}_ns", max(times)))
+
+        # comparator output during the change
+        count = edges(run["time"], run["cmp"], CMP_LEVEL, options.step)
+        _progress(f"setting_change: {setting} CMP crosses half VDDA {count} times")
+        cmp_edges += count
+
+    return [("t_setting_ns", max(value for _, value in figures)), *figures,
+            ("setting_settled", float(settled)), ("cmp_edges", float(cmp_edges))]
 
 
 def _conversion_gain(name, data, start):
@@ -228,7 +272,7 @@ def _noise_point(folder, name, freq):
 
 
 BENCHES = {"conversion": conversion, "iip3": intermodulation, "noise": noise, "wakeup": wakeup,
-           "stability": stability}
+           "stability": stability, "setting_change": setting_change}
 
 
 def _read(folder, name, columns):
@@ -251,6 +295,8 @@ def main(arguments=None):
                         help="start of the conversion window in seconds (default 1 us before the end)")
     parser.add_argument("--enable", type=float, default=100e-9,
                         help="time of the enable edge in wake.dat (default 100 ns)")
+    parser.add_argument("--step", type=float, default=300e-9,
+                        help="time of the setting change in setting_SETTING.dat (default 300 ns)")
     options = parser.parse_args(arguments)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")

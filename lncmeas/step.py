@@ -92,3 +92,20 @@ def overshoot_against_reference(time, response, reference_time, reference, step_
             raise MeasurementError(f"{name} has no point between the step and the plateau's end")
         peaks.append(float(np.max(values[inside])))
     return float(100.0 * max(0.0, peaks[0] - peaks[1]))
+
+
+def edges(time, value, level, start):
+    """Return how many times value crosses level after start.
+
+    A value that only touches level and turns back makes no edge, so a
+    pulse that reaches exactly level is not counted.
+    """
+    time, value = series(time, value)
+    start = float(start)
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"start {start:.6g} s lies outside the data")
+    after = time > start
+    values = np.concatenate(([np.interp(start, time, value)], value[after]))
+    side = np.sign(values - float(level))
+    side = side[side != 0]
+    return int(np.count_nonzero(side[1:] != side[:-1]))

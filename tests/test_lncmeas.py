@@ -1,14 +1,15 @@
 """Measurement tests."""
 
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
 
 import numpy as np
 
-from lncmeas import (MeasurementError, dsb_nf_db, iip3, nf_db, noise_shares, overshoot, overshoot_against_reference, read_wrdata,
-                     s11_db, s11_from_impedance, s11_from_voltage, settling_time, thermal_noise_sq, tone,
+from lncmeas import (MeasurementError, dsb_nf_db, edges, iip3, nf_db, noise_shares, overshoot, overshoot_against_reference,
+                     read_wrdata, s11_db, s11_from_impedance, s11_from_voltage, settling_time, thermal_noise_sq, tone,
                      worst_in_band)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -249,6 +250,31 @@ def test_overshoot_against_delayed_ringing_reference_is_zero():
     delayed = second_order_step(time, 1.2e-9, 0.2, 0.8e9)
     found = overshoot_against_reference(time, 3e-3 * delayed, time, 5e-4 * fixture, 1e-9, (15e-9, 25e-9))
     close(found, 0.0, 0.5, "excess of a delayed copy")
+
+
+def test_edges_counts_crossings_after_start():
+    time = np.arange(0, 1e-6, 1e-9)
+    pulses = ((time > 200e-9) & (time < 300e-9)) | ((time > 600e-9) & (time < 650e-9))
+    value = np.where(pulses, 0.9, 0.1)
+    assert edges(time, value, 0.5, 0.0) == 4
+    assert edges(time, value, 0.5, 400e-9) == 2
+    assert edges(time, 1 - value, 0.5, 400e-9) == 2
+    assert edges(time, value, 0.95, 0.0) == 0
+
+
+def test_edges_ignores_a_touch_of_the_level():
+    time = np.arange(0, 1e-6, 1e-9)
+    touch = np.full(time.size, 0.1)
+    touch[400:403] = (0.3, 0.5, 0.3)
+    assert edges(time, touch, 0.5, 0.0) == 0
+    touch[401] = 0.5001
+    assert edges(time, touch, 0.5, 0.0) == 2
+
+
+def test_edges_refuses_start_outside_data():
+    time = np.arange(0, 1e-6, 1e-9)
+    raises(edges, time, np.zeros(time.size), 0.5, 2e-6)
+    raises(edges, time, np.zeros(time.size), 0.5, -1e-9)
 
 
 def test_overshoot_against_reference_refuses_bad_plateau():
@@ -624,4 +650,92 @@ def test_post_noise_refuses_a_warm_port_and_missing_data():
         missing = run_post("noise", folder=folder)
     for result in (warm, missing):
         assert result.returncode != 0 and "nf_dsb_db" not in result.stdout, result.stdout
+        assert "error" in result.stderr, result.stderr
+
+
+# setting-change post step
+
+SETTING_STEP = 300e-9
+SETTING_IDD = (6.5e-3, 5.3e-3)
+SETTING_IFCM = (0.75, 1.03)
+
+
+def setting_exit_ns(tau, levels):
+    """Settling time of an exponential step between levels, in ns, with the band taken on the final level."""
+    initial, final = levels
+    return 1e9 * averaged_exit(tau, 50e-9, 0.01 * abs(final / (final - initial)))
+
+
+def setting_run(folder, setting, idd_tau, ifcm_tau, pulse=None):
+    """Write a step run and its final run: idd falls from 6.5 to 5.3 mA and ifcm rises from 0.75 to 1.03 V."""
+    time = jittered_time(2.4e-6, 1e-9, seed=6)
+
+    def moving(initial, final, tau):
+        since = np.clip(time - SETTING_STEP, 0, None)
+        return final + (initial - final) * np.exp(-since / tau)
+
+    cmp = np.full(time.size, 1e-7)
+    if pulse is not None:
+        cmp[(time > pulse[0]) & (time < pulse[1])] = 0.9
+    write_wrdata(os.path.join(folder, f"setting_{setting}.dat"), {
+        "time": time, "idd": moving(*SETTING_IDD, idd_tau), "ifcm": moving(*SETTING_IFCM, ifcm_tau), "cmp": cmp,
+    })
+    final_time = np.arange(0, 1e-6, 1e-9)
+    write_wrdata(os.path.join(folder, f"setting_{setting}_final.dat"), {
+        "time": final_time, "idd": np.full(final_time.size, SETTING_IDD[1]),
+        "ifcm": np.full(final_time.size, SETTING_IFCM[1]),
+    })
+
+
+def test_post_setting_change_takes_the_slower_step_in_both_orders():
+    for high_linearity, low_power in ((80e-9, 200e-9), (200e-9, 80e-9)):
+        with tempfile.TemporaryDirectory() as folder:
+            setting_run(folder, "high_linearity", high_linearity, 30e-9)
+            setting_run(folder, "low_power", 30e-9, low_power)
+            result = run_post("setting_change", folder=folder)
+        assert result.returncode == 0, result.stderr
+        found = figures(result.stdout)
+        expected = {"high_linearity": setting_exit_ns(high_linearity, SETTING_IDD),
+                    "low_power": setting_exit_ns(low_power, SETTING_IFCM)}
+        for setting, value in expected.items():
+            close(found[f"t_{setting}_ns"], value, 0.2, f"t_{setting}_ns")
+        close(found["t_setting_ns"], max(expected.values()), 0.2, "t_setting_ns")
+        assert found["setting_settled"] == 1 and found["cmp_edges"] == 0, found
+
+
+def test_post_setting_change_counts_edges_after_the_step():
+    with tempfile.TemporaryDirectory() as folder:
+        setting_run(folder, "high_linearity", 50e-9, 50e-9, pulse=(100e-9, 150e-9))
+        setting_run(folder, "low_power", 50e-9, 50e-9, pulse=(400e-9, 420e-9))
+        result = run_post("setting_change", folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["cmp_edges"] == 2, result.stdout
+
+
+def test_post_setting_change_unsettled_is_run_length():
+    with tempfile.TemporaryDirectory() as folder:
+        setting_run(folder, "high_linearity", 50e-9, 50e-9)
+        setting_run(folder, "low_power", 2e-6, 50e-9)
+        result = run_post("setting_change", folder=folder)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["setting_settled"] == 0
+    close(found["t_setting_ns"], 2100.0, 1e-6, "t_setting_ns")
+
+
+def test_post_setting_change_fails_on_missing_or_garbled_data():
+    results = []
+    for case in (None, "setting_no_cmp.dat", "setting_garbled.dat"):
+        with tempfile.TemporaryDirectory() as folder:
+            setting_run(folder, "high_linearity", 50e-9, 50e-9)
+            setting_run(folder, "low_power", 50e-9, 50e-9)
+            target = os.path.join(folder, "setting_low_power.dat")
+            if case is None:
+                os.remove(os.path.join(folder, "setting_high_linearity_final.dat"))
+            else:
+                shutil.copy(os.path.join(CASES, case), target)
+            results.append(run_post("setting_change", folder=folder))
+    for result in results:
+        assert result.returncode != 0, "post passed without good data"
+        assert "=" not in result.stdout, f"post printed {result.stdout!r}"
         assert "error" in result.stderr, result.stderr
