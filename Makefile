@@ -41,6 +41,11 @@ build/layout/%.gds: layout/%.tcl
 
 extracted: $(EXTRACTED)
 
+# Remove Magic's metal 4 over metal 3 count inside each MIM where signoff accepts the result.
+# The mixer keeps it, because its plates are most of its wiring and signoff then refuses the
+# merged netlist as under half of Magic's wiring (listed in signoff/pending).
+MIM_OVERLAP_lna := --remove-mim-overlap
+
 # join each transistor's fingers in Magic's extraction, which keeps every capacitor and runs several times faster
 # The extraction runs on a copy of the configuration without its extracted key, because signoff extract
 # otherwise hands back the merged netlist itself.
@@ -49,7 +54,7 @@ build/extracted/%.merged.spice: build/layout/%.gds build/netlists/%.spice tools/
 	@rm -f $@ build/extracted/$*.spice
 	sed '/^extracted *=/d' signoff/$*.toml > build/extracted/$*.magic.toml
 	signoff extract build/extracted/$*.magic.toml $*
-	tools/merge_fingers.py build/extracted/$*.spice $@
+	tools/merge_fingers.py $(MIM_OVERLAP_$*) build/extracted/$*.spice $@
 
 # pictures of the drawn blocks for the documents
 images: $(LAYOUTS)
