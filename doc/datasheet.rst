@@ -1,7 +1,7 @@
 915 MHz low-noise converter
 ===========================
 
-The converter is the RF front end of a sub-GHz receiver on SKY130. A differential wide-band LNA with combined active and indirect feedback matches 50 ohm without an input inductor, and its output current is commutated by a stacked double-balanced mixer into poly-resistor loads. A source-follower IF buffer drives the IF pins. A constant-gm bias powers every block up and down, an LO buffer drives the mixer switches or parks them, and a continuous-time comparator with a small sequencer lets a production tester check the whole chain with a 1 MHz tone and no RF instruments. It gives about 26 dB of conversion gain from 919 MHz to a 4 MHz IF at 7 mA, and converts within 2 us of enable.
+The converter is the RF front end of a sub-GHz receiver on SKY130. A differential wide-band LNA with combined active and indirect feedback matches 50 ohm without an input inductor, and its output current is commutated by a stacked double-balanced mixer into poly-resistor loads. A source-follower IF buffer drives the IF pins. A zero-temperature-coefficient reference biases every block and powers it up and down, two static inputs set the LNA's output current for low power or high linearity, an LO buffer drives the mixer switches or parks them, and a continuous-time comparator with a small sequencer lets a production tester check the whole chain with a 1 MHz tone and no RF instruments. It gives about 26 dB of conversion gain from 919 MHz to a 4 MHz IF at 7 mA, and converts within 2 us of enable.
 
 ::
 
@@ -11,7 +11,7 @@ The converter is the RF front end of a sub-GHz receiver on SKY130. A differentia
                                                 ^         ^  ^                               v
     LOP/LON (board) ---> lo_buffer -------------|---------+  |                          comparator --> CMP
                            ^   ^                |            |                               |
-    EN ------------------> bias ----------------+------------+-------------------------------+
+    EN, ISET1, ISET0 ----> bias ----------------+------------+-------------------------------+
     PARK, PARK_STATE <---- sequencer (VCCD, sky130_fd_sc_hd) <---- CMP, SYNC, CLK, RST_N, START
 
 The analog blocks form the subcircuit ``lnc`` in ``spice/lnc.spice``. The sequencer (``rtl/sequencer.sv``) runs on VCCD and targets sky130_fd_sc_hd. The benches simulate its RTL in Icarus through d_cosim, with kit buffers at transistor level on its analog side.
@@ -47,6 +47,10 @@ Pins
      - input
      - VDDA
      - Enable, active high. Low powers every block down and holds CMP low.
+   * - ISET1, ISET0
+     - input
+     - VDDA
+     - Bias-current setting, CMOS levels on VDDA like EN. Both drive only CMOS gates and have no internal pull, so you must drive them, also in power-down.
    * - PARK
      - input
      - VCCD
@@ -146,7 +150,7 @@ Each cell gives the figure and the view that made it:
 - S: schematic only
 - M: the real-number model with parameters from block runs at the same corner
 
-Every figure in these tables comes from run B, the sign-off run inside ``.ci/run`` in a clean clone of commit 0e8cf7c, with an empty HOME. Its transistor figures equal those of the earlier run on commit 246f086 to the last printed digit. That run's fault check failed on an error of the dead-bias model entry, which has since been repaired (``doc/failures.rst``), and no figure of a row depends on it. A dash marks a corner at which the row is not judged. The rows of the model, the sequencer's bench and its flow are given in their own table below.
+Every figure in these tables comes from run B, the sign-off run inside ``.ci/run`` in a clean clone of commit 0e8cf7c, with an empty HOME. Run B simulated the circuit before the zero-TC bias and the centred LNA (constant-gm bias, input devices at L = 0.15 um), and the README gives the schematic figures of commit 109b462. Its transistor figures equal those of the earlier run on commit 246f086 to the last printed digit. That run's fault check failed on an error of the dead-bias model entry, which has since been repaired (``doc/failures.rst``), and no figure of a row depends on it. A dash marks a corner at which the row is not judged. The rows of the model, the sequencer's bench and its flow are given in their own table below.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +300,8 @@ Every figure in these tables comes from run B, the sign-off run inside ``.ci/run
      - 56 S
      - 31 S
      - B
-The IIP3 at ss_cold misses the specification's -12 dBm by 0.46 dB. The stretch IIP3 of -5 dBm gates nothing and is met only at ff_hot.
+
+In run B the IIP3 at ss_cold missed the specification's -12 dBm by 0.46 dB. The stretch IIP3 of -5 dBm gates nothing and was met only at ff_hot.
 
 The model rows compare the real-number model (M), whose parameters come from block runs at the same corner, with the transistors. The logic rows come from the sequencer's self-checking bench around the model and its reset test in Icarus, and the flow rows from the stock OpenROAD flow for sky130_fd_sc_hd with OpenSTA at the slow and fast libraries and a 5 % derate. The logic and flow benches ignore the analog corners, so their rows are judged once, under tt.
 
@@ -403,14 +408,32 @@ ngspice has no periodic noise analysis, so the DSB noise figure is an estimate. 
 Normal operation
 ----------------
 
-Drive LOP and LON from the LO, couple the RF source to RFP and RFN through the balun and its DC blocks, hold PARK low, and raise EN. The IF appears differentially at IFP and IFN at the difference of the RF and LO frequencies.
+Drive LOP and LON from the LO, couple the RF source to RFP and RFN through the balun and its DC blocks, hold PARK low, set ISET1 and ISET0, and raise EN. The IF appears differentially at IFP and IFN at the difference of the RF and LO frequencies.
+
+Bias and bias-current setting
+-----------------------------
+
+The bias holds a 16.6 kohm poly resistor at the gate voltage of a low-threshold NMOS diode near its zero-temperature-coefficient point (0.778 V) through an error amplifier. Its unit current of about 47 uA follows the resistor's spread to first order and hardly moves with temperature or supply. On the schematic of commit 109b462 the start-up bench gave 48.7 uA at tt, 45.3 uA at ss_cold, 41.5 uA at ss_hot and 54.6 uA at ff_hot.
+
+ISET1 and ISET0 select the current of the LNA's output pair. The bias decodes them into two internal lines that switch the pair's source resistors, and holds both lines low while EN is low. The input stage, the mixer loads and the LO drive are the same in every setting.
+
+=====  =====  ==============  ============================================
+ISET1  ISET0  setting         output pair current
+=====  =====  ==============  ============================================
+0      1      nominal         nominal, the default
+0      0      low power       28 % of nominal
+1      0      high linearity  1.47 times nominal
+1      1      high linearity  as 1 0
+=====  =====  ==============  ============================================
+
+The setting is static. Set it before EN rises and hold it while the converter is enabled. The sequencer never changes it, and the self-test runs in the nominal setting. Every figure in this datasheet is that of the nominal setting, because the rows of the other settings have not run in a sign-off run yet.
 
 Power-down and wake-up
 ----------------------
 
 Pull EN low and hold LOP and LON at 0 V to power the converter down. The bias then pulls every bias line to its off rail, no current flows in the LNA and mixer stack, and CMP is held low. The VDDA current in this state is 0.020 uA at ff_hot (run B), against a limit of 1 uA at the fast corner and 85 C. The sequencer's VCCD leakage is not included.
 
-When EN rises with the LO running, the bias starts within 62 ns at every corner, and VDDA current and the IF common mode settle within 1 % of their final values in 1282 ns at tt and 1696 ns at worst (ss_cold), against a limit of 2 us. The conversion gain over the 1 us that starts 2 us after enable equals the final gain at every corner. The curve ``wakeup.png`` below shows the transient at tt.
+When EN rises with the LO running, the bias starts within 62 ns at every corner (run B), and VDDA current and the IF common mode settle within 1 % of their final values in 1282 ns at tt and 1696 ns at worst (ss_cold), against a limit of 2 us. The conversion gain over the 1 us that starts 2 us after enable equals the final gain at every corner. On the schematic of commit 109b462 the zero-TC bias starts within 309 ns at every corner. The curve ``wakeup.png`` below shows the transient at tt.
 
 Self-test
 ---------
@@ -427,12 +450,12 @@ The tester provides:
 Run the test as follows:
 
 1. Power VDDA and VCCD, hold RST_N low, and then release it.
-2. Raise EN and wait at least 30 us before START, so that the 10 nF capacitors, which start empty, charge through the pins to the LNA's input common mode.
+2. Set the nominal setting (ISET1 low, ISET0 high), raise EN and wait at least 30 us before START, so that the 10 nF capacitors, which start empty, charge through the pins to the LNA's input common mode.
 3. Raise START. The sequencer asserts PARK and parks the switches in state A.
 4. The sequencer discards one SYNC period after each state change and then checks four SYNC periods in each state, state A first and state B next. In the 250 ns after the SYNC edge at which CMP should be high it must be seen high at some CLK edge, and in the 250 ns after the other edge it must be low at every CLK edge. In state A CMP should be high after SYNC rises, and in state B after SYNC falls.
 5. About 10 us after START, the sequencer releases PARK and sets DONE. Read PASS and FAIL once DONE is high. A good part gives PASS high and FAIL low.
 
-PASS needs all sixteen windows to match, and an unknown CMP counts as a mismatch. A dead bias holds CMP low, and an open mixer switch holds CMP high through one state's low windows, so both set FAIL. A loss of parked gain is caught only beyond about 6.6 dB at tt, where the parked peak would fall to V_TH (logic bench around the model). If SYNC is missing, a watchdog ends the test 512 CLK periods after START (31.4 us at 16.3 MHz) with DONE and FAIL high and releases PARK. A new rising edge on START clears the flags and restarts the test.
+PASS needs all sixteen windows to match, and an unknown CMP counts as a mismatch. A dead bias holds CMP low, and an open mixer switch holds CMP high through one state's low windows, so both set FAIL. A loss of parked gain is caught only beyond about 6.6 dB at tt, where the parked peak would fall to V_TH (logic bench around the model). If SYNC is missing, a watchdog ends the test 512 CLK periods after START (31.4 us at 16.3 MHz) with DONE and FAIL high and releases PARK. A new rising edge on START clears the flags and restarts the test. Never change ISET1 or ISET0 during the test, because a change moves the pins' common mode on a scale of 10 us.
 
 The curve ``selftest.png`` below shows a passing run at tt.
 
@@ -455,7 +478,7 @@ The benches feed the converter through a lumped lattice balun from 50 ohm unbala
                                  |
                                 GND
 
-The 100 pF board capacitors block DC, so the pins sit at the LNA's own common mode. The S11 figures assume 100 fF from each RF pin to VSS for the pad, ESD and route (``spice/wires.spice``). The worst S11 at ss_cold is only 0.06 dB inside the limit, so a pad and ESD structure with more capacitance needs a new S11 run.
+The 100 pF board capacitors block DC, so the pins sit at the LNA's own common mode. The S11 figures assume 100 fF from each RF pin to VSS for the pad, ESD and route (``spice/wires.spice``). In run B the worst S11 at ss_cold was only 0.06 dB inside the limit, so a pad and ESD structure with more capacitance needs a new S11 run.
 
 Load IFP and IFN with 10 kohm in parallel with 2 pF, and drive each LO input from 50 ohm.
 
@@ -518,10 +541,10 @@ These rows are not met yet and are listed in ``signoff/pending``. Each figure is
      - state
    * - ``iip3_lna`` (limit -12 dBm)
      - -12.46 dBm at ss_cold, E, run B
-     - The constant-gm bias runs at 60 % of its typical current there and the output pair clips. Three attempts are recorded in ``doc/failures.rst``.
+     - The constant-gm bias of run B ran at 60 % of its typical current there and the output pair clipped. On the schematic of commit 109b462 the zero-TC bias gives -10.98 dBm at ss_cold, and the row stays listed until an extracted run meets it (``doc/failures.rst``).
    * - S11 at ff, 85 C, 1.62 V, high R and C (limit -9 dB)
      - -7.12 dB, E, crossings run
-     - A crossing outside the four corners, from ``make crossings`` (``doc/crossings.rst``). The input resistance there is near 230 ohm.
+     - A crossing outside the four corners, from ``make crossings`` (``doc/crossings.rst``). The input resistance there was near 230 ohm. The centred LNA of commit 109b462 keeps the input stage's gain at least 13.0 at every grid point in hand runs, and the crossing has not been rerun on it.
    * - LNA noise figure at the same crossing (limit 5 dB)
      - 5.05 dB, E, crossings run
      - Same cause as the S11 at this crossing.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the converter was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. A cover that names a part not built yet is open, and that part stands in ``signoff/pending``.
+The plan of the converter was reviewed before design work by reading and hand calculation. Each finding below gives the failing case, its severity, the fix that the design carries, and the bench or run that covers it. A cover that names a part not built yet is open, and that part stands in ``signoff/pending``. The tables of the fourth and fifth reviews also name the run, commit and figure that closed each row, or say why the row is still open.
 
 First review
 ------------
@@ -23,7 +23,7 @@ First review
    * - DR2
      - The constant-gm bias gives I R_L that grows with temperature, so the load drop is largest at ss_hot and can push the IF common mode below the follower's floor.
      - serious
-     - The load drop is 0.46 V at typical. The conversion bench prints the IF common mode (``if_cm_v``) and the follower sink's drain voltage (``sink_vds_v``) at every corner.
+     - The load drop at tt is VDDA less the IF common mode, 1.80 - 1.408 = 0.39 V on the schematic of commit b245d3c and 1.80 - 1.399 = 0.40 V on the schematic of commit 109b462. The conversion bench prints the IF common mode (``if_cm_v``) and the follower sink's drain voltage (``sink_vds_v``) at every corner.
      - ``conversion`` at every corner
    * - DR3
      - A follower with its body at VSS loses 1.8 to 2.6 dB into the IF load.
@@ -48,7 +48,7 @@ First review
    * - DR7
      - A 110 mV parked amplitude against a 100 mV threshold, sampled late, with parked offsets left out, can fail a good part.
      - serious
-     - The parked amplitude is designed near 190 mV and V_TH near 95 mV. SYNC and CMP pass through synchronisers of equal depth and every check is a window of four CLK periods.
+     - The plan's parked amplitude of 190 mV and V_TH of 95 mV are no longer the design point. R3.1 replaced them with a threshold near half the parked amplitude, and the README's margin table checks it against this row's margins. SYNC and CMP pass through synchronisers of equal depth and every check is a window of four CLK periods.
      - ``selftest`` at every corner and in 16 mismatch samples, ``comparator`` prints V_TH
    * - DR8
      - The load nodes sit behind the IF filter and a step through the DC-blocked balun settles to zero, so the stability bench is blind.
@@ -128,7 +128,7 @@ The first circuit was read again as netlists, operating points and waveforms, an
    * - R3.3
      - The wakeup deck takes about 580 s a corner, and the extracted core lengthens every transient, so CI may pass 30 minutes.
      - serious
-     - The maximum time step is 20 ps in the conversion and wakeup decks and 4 ps in the iip3 deck, which moved no figure by more than 0.004 dB or 0.05 % in the recorded comparison at tt (README). Magic's extraction of the LNA has one instance a finger, 322 in all, which made a conversion run six times longer than on the schematic, so the benches simulate the same extraction with each transistor's fingers joined (``tools/merge_fingers.py``), which sign-off holds to the schematic in LVS. The three configurations run side by side and faults run after every other check. The whole ``.ci/run`` took 17 min 53 s on eight cores.
+     - The maximum time step is 20 ps in the conversion and wakeup decks and 4 ps in the iip3 deck, which moved no figure by more than 0.004 dB or 0.05 % in the recorded comparison at tt (README). Magic's extraction of the LNA has one instance a finger, 322 in all, which made a conversion run six times longer than on the schematic, so the benches simulate the same extraction with each transistor's fingers joined (``tools/merge_fingers.py``), which sign-off holds to the schematic in LVS. The three configurations run side by side and faults run after every other check. The whole ``.ci/run`` on commit 246f086, before the model, the logic bench and the flow existed, took 17 min 53 s on eight cores.
      - CI wall time and the CPU table in the README
    * - R3.4
      - A dead-bias fault on ``main`` reruns the longest bench at every corner.
@@ -180,3 +180,101 @@ The first circuit was read again as netlists, operating points and waveforms, an
      - minor
      - The model's front end is one resonance fitted to the LNA block's AC gain from 0.8 to 1.0 GHz, within 0.04 dB at every corner, and its LNA carries a third-order term taken from a two-tone run of the LNA alone into the parked switches. ``make records`` runs both at every corner and writes ``doc/records.rst``.
      - ``make records``, ``doc/records.rst``
+
+Fourth review
+-------------
+
+The built converter of commit f013c84 was read as netlists, operating points, layouts and waveforms, and run outside CI on a 135-point grid of process (tt, ss, ff, sf, fs), temperature (-40, 27 and 85 C), supply (1.62, 1.80 and 1.98 V) and R and C (low, nominal, high), on cold IIP3 points and at the current extremes. R4.7 to R4.11 concern the comparator's timing, the sequencer, the model and the documents. They are not closed by this revision and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 14 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - closed by
+   * - R4.1
+     - S11 above -9 dB at 21 of 135 grid points, all at nominal or high R and most at 1.62 V (worst -7.12 dB at ff, 85 C, 1.62 V, high R), and 0.06 dB of margin at ss_cold. The input impedance was 176 - j31 ohm at tt and grew about as R squared, because g_m followed 1/R and R_F follows R, and the input stage's gain A fell from 12.3 to 8.8.
+     - serious
+     - The zero-TC bias makes the replica's g_m follow 1/R, so both terms of the input conductance go as A / R and the impedance depends on R to first order. Input devices at L = 0.18 um raise A to 16.3 at tt, and R_DEG of 10 um (2.58 kohm) centres the differential input impedance at 130 + j3 ohm at tt. In hand runs A is at least 13.0 at every grid point (``doc/lna_design.rst``).
+     - ``sparam`` at every corner, ``make crossings``
+     - Schematic, commit 109b462, worst S11 of -18.02 / -14.83 / -11.02 / -23.63 dB at tt / ss_cold / ss_hot / ff_hot. The grid and the extracted core have not been run on this circuit.
+   * - R4.2
+     - IIP3 under -12 dBm at ss, sf and fs at -40 C, 1.62 V, high R (-12.46, -12.54 and -12.13 dBm), because the output pair's current followed the bias down to 0.45 mA. The recorded attempts show a trade and not a row out of reach (``doc/failures.rst``).
+     - serious
+     - The zero-TC bias holds the output pair at 78 % of its tt current at ss_cold (636 against 818 uA), 2 points under the aim of 80 %. The intercept at ss_cold is now set more by the replica's linear range and the loop gain than by the output pair.
+     - ``iip3`` at every corner, cold grid points in ``make crossings``
+     - Schematic, commit 109b462, IIP3 of -10.54 dBm at tt and -10.98 dBm at ss_cold. The cold grid points and the extracted core have not been run on this circuit.
+   * - R4.3
+     - The VDDA current with the LO running spread from 4.0 mA (ss_cold) to 11.5 mA (ff_hot).
+     - minor
+     - The zero-TC bias's unit current runs from 85 % (ss_hot) to 112 % (ff_hot) of its tt value, where the beta multiplier ran from 60 % to 163 %. The project row ``active_current_corners`` holds the current to 10 mA at every locked corner.
+     - ``conversion`` at every corner
+     - Schematic, commit 109b462, 7.07 / 5.76 / 5.80 / 8.80 mA at tt / ss_cold / ss_hot / ff_hot.
+   * - R4.4
+     - The drawn LNA breaks the technology LEF's current densities. Each NMOS drain tap is one via2 cut carrying 2.0 mA at tt and 2.9 mA at ff_hot against 0.48 mA, the PMOS taps have two cuts and each output-quad tap one (0.58 mA at ff_hot), and three of four metal-2 drain tracks carry more than 2.8 mA/um at ff_hot.
+     - serious
+     - Cut arrays at every change of layer that carries DC and wider tracks in the redrawn LNA, with a current-density record of every DC branch.
+     - the current-density record ``doc/current_density.rst``, regenerated with each layout
+     - Open. It closes with the redrawn LNA layout and its current-density record, neither of which is in commit 109b462.
+   * - R4.5
+     - The input devices' diffusion is contacted at one spot per finger and each gate finger at one end, which leaves about 15 ohm in each drain, 12 ohm of source degeneration and 9 to 13 ohm of gate resistance that the capacitance-only extraction cannot see. With that estimate added by hand, S11 at ss_cold was -8.12 dB.
+     - serious
+     - Contacts along each finger and gates contacted at both ends in the redrawn LNA, an estimate of each input device's resistances in a note, and one record of S11 and NF with Magic's resistance extraction.
+     - ``sparam`` and ``noise`` on the redrawn LNA, the resistance-extraction record
+     - Open. It closes with the redrawn LNA layout and its records, which are not in commit 109b462.
+   * - R4.6
+     - Magic counts metal 4 over metal 3 inside each MIM (about 4 % of the MIM, 181 fF of the LNA's 639 fF of wiring), and the pin, LO and IF loads in ``spice/wires.spice`` were relabelled as routes to the cell when the blocks were drawn, so the route inside the cell was counted twice.
+     - minor
+     - The finger merge takes the overlap off each MIM's plate capacitor when asked (``--remove-mim-overlap``), which the LNA's build does. Each wire load states what it stands for outside the drawn cells. The mixer keeps the overlap, because signoff refuses its corrected netlist, which holds 139.1 fF of wiring, under half of the 522.5 fF that Magic finds.
+     - the MIM cases of ``tests/test_merge.py``, the README's wiring figures
+     - LNA in commit c4c8817, wire loads in commit f25384f. Open for the mixer, and the README's wiring figures are still those of the sign-off run of commit 0e8cf7c.
+   * - R4.12
+     - PARK and PARK_STATE enter VDDA blocks at VCCD levels, while the datasheet lets the two supplies range independently.
+     - minor
+     - The datasheet states the relation of VCCD and VDDA once the self-test and the powered-down current have been shown with one supply at 1.62 V and the other at 1.98 V, both ways. Until then it states only that every bench holds VCCD equal to VDDA.
+     - ``selftest`` and ``powerdown`` at the mixed-supply crossings of ``make crossings``
+     - Open. It closes with the mixed-supply crossings of ``make crossings``, which have not been run.
+
+Fifth review
+------------
+
+The plan beyond the specification (the bias-current setting, the centred operating point, the drawn-block rules and the self-test timing) was read once against the specification, the locked rows and its own budgets, by hand calculation. B3 and B4 concern the self-test timing and are not closed by this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 14 16
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - closed by
+   * - B1
+     - In the high-linearity setting, 3 dB more IIP3 needs about 1.41 times the output pair's current. That would raise the load drop at ss_hot from about 0.55 V to 0.77 V and leave an IF common mode of 0.85 V at 1.62 V, under the follower's 0.92 V floor, and a flatter bias makes it worse.
+     - serious
+     - Only the output pair's current changes. MSC closes RH in parallel with the output pair's source resistor, which gives 1.47 times the nominal current, and the load resistance is not switched. The project row ``load_drop_high_linearity`` holds the load drop to 0.70 V at ss_hot, and ``conversion_gain_high_linearity`` judges the gain there.
+     - ``conversion_high_linearity`` at ss_hot (load drop, IF common mode, sink drain voltage)
+     - Open, because the setting's rows have not run. The nominal load drop at ss_hot is 1.62 - 1.269 = 0.35 V on the schematic of commit 109b462, and a hand estimate that scales it by 1.47 gives about 0.52 V.
+   * - B2
+     - Centring the input on 100 ohm removes the 1.8 dB voltage step-up that hid the later stages' noise, which would raise NF at ss_hot from 4.66 dB to about 4.9 to 5.0 dB. A low-power cut taken from the input stage would put it near 5.0 to 5.2 dB.
+     - serious
+     - The centre was set by a noise budget for matched pins at ss_hot (``doc/lna_design.rst``), at 130 ohm at tt, where NF at ss_hot stays under 4.8 dB. A was raised with longer input devices rather than R_F lowered. Low power keeps the input stage's current and cuts only the output pair, and ``nf_low_power`` is judged at tt and printed at ss_hot.
+     - ``noise`` at every corner, ``noise_low_power`` at tt and ss_hot, the design note's budget
+     - Nominal setting on the schematic of commit 109b462, NF of 3.60 / 3.09 / 4.76 / 3.95 dB at tt / ss_cold / ss_hot / ff_hot. F - 1 at ss_hot is 1.99 in the design note's budget, above the aim of 1.95. The low-power noise rows have not run.
+   * - B5
+     - Every binding row at every corner in two more settings adds about 115 CPU minutes (conversion, wakeup and iip3 at four corners each), and setting-change transients with the LO running about 80 more.
+     - serious
+     - Each setting is judged at tt and at the corner that bounds it, in short benches that ``tools/setting_decks.py`` copies from the nominal decks. The active current comes from a 300 ns ``idd`` run over 100 LO periods, and the setting change runs with the switches parked. ``setting_change_lo`` runs the same change with the LO running for the comparison, and no row uses it. The setting benches are not in ``make crossings``, so the settings' other corners are not run.
+     - CI wall time in the README
+     - Open. No whole ``.ci/run`` with the settings' rows has been timed, and the comparison of the parked and LO-running setting changes has not been run.
+   * - B6
+     - Several minor cases. The iip3 bench's fixed levels leave the slope range in the other settings (compression in low power at ss_cold, a floor near -67 dBc in high linearity at ff_hot). The gate-level bench needs the synthesised netlist in the build, and the reset fault must rebuild it. A promise that a setting change never trips the comparator cannot hold with a signal, and an ISET change during the self-test moves the pins' common mode on a 10 us scale. A current spread of 1.6 to 1 conflicts with A of at least 10 at hot corners. Low power cannot promise the wake-up and main rows. Centring cuts the parked amplitude by about 2 dB, so ff_hot's DR7 margin falls to about 15 mV unless V_TH follows in the same step.
+     - minor
+     - ``setting_change_cmp_edges`` asks for no comparator edge with no input, and the setting is static and never changed by the sequencer. The spread aim is replaced by ``active_current_corners`` and the output pair's cold current (R4.2). The locked rows judge the nominal setting only. The high-linearity iip3 copy takes its own tone levels from ``tools/setting_decks.py``, now -33 and -27 dBm as in the nominal bench, and low power has no iip3 bench. Synthesis is not in the build yet, and V_TH was not retargeted with the LNA.
+     - as listed
+     - Partly. On the schematic of commit 109b462 the parked peak at tt is 496 mV in both states against a V_TH of 172.6 mV, so at tt the parked amplitude rose rather than fell and the self-test passed. The tone levels per setting, synthesis in the build and the DR7 margins at the other corners are open, and the last needs the selftest bench at those corners.

@@ -15,7 +15,7 @@ Noise figure of the first LNA
 
 With a PMOS current source (L = 0.5 um, 12 mS) above a 2 mA NMOS input device, ``noise`` gave 6.3 dB at tt. The input devices contributed 1.8 and the current sources 0.6 to F - 1.
 
-The input PMOS is now an amplifier too. Its gate is coupled to the pin through 2 pF and biased from a local diode through 45 kohm, so it adds its transconductance to the input device's and is no longer a separate noise source. It is a high-threshold device at L = 0.15 um, because a regular PMOS of that length leaks several microamps at ff_hot. Each side runs at 2.5 mA. In the sign-off run ``noise`` gives 3.81 dB at tt and 4.66 dB at ss_hot.
+The input PMOS is now an amplifier too. Its gate is coupled to the pin through 2 pF and biased from a local diode through 45 kohm, so it adds its transconductance to the input device's and is no longer a separate noise source. It is a high-threshold device at L = 0.15 um, because a regular PMOS of that length leaks several microamps at ff_hot. Each side runs at 2.5 mA. The sign-off run of that design gave 3.81 dB at tt and 4.66 dB at ss_hot, but with the port resistor at 317 K, before the fix in "Port resistor hotter than stated in the noise bench" below. With the port at 290 K the same design gives 3.64 dB at tt on the schematic.
 
 Self-test started before the input capacitors charged
 -----------------------------------------------------
@@ -42,13 +42,15 @@ The first stability measure compared the LNA's normalised response with the bare
 Input intercept at ss_cold
 --------------------------
 
-``iip3`` misses the specification's -12 dBm at ss_cold. The constant-gm bias runs at about 60 % of its typical current there, and the output pair, whose current follows the bias, clips first. Three attempts are recorded here.
+In the sign-off run of commit 0e8cf7c ``iip3`` missed the specification's -12 dBm at ss_cold (-12.46 dBm with the extracted core). The constant-gm bias ran at about 60 % of its typical current there, and the output pair, whose current followed the bias, clipped first. Three attempts were made on that bias.
 
 1. Tones at -27 and -21 dBm: the IM3 slope was 2.17 at ss_cold, outside the bench's 2.5 to 3.5, because the higher level was near compression. The levels are now -33 and -27 dBm, which gave -12.07 dBm at ss_cold with a slope of 2.93.
 2. Output devices widened from 80 to 100 um for 25 % more current at the same gate voltage: -11.76 dBm at ss_cold, a pass by 0.24 dB.
 3. The tail-limited replica pair above, which the self-test needs, lowered the output pair's current at ss_cold to about 0.45 mA: -12.67 dBm at ss_cold, -9.0 dBm at ss_hot.
 
-The row stays open. A higher output-pair current at the slow, cold corner, or less voltage gain ahead of the output pair, are the next steps.
+The second attempt passed and the third undid it, so the row was a trade against the replica pair that the self-test needs, and not out of reach.
+
+The fix is the zero-TC bias, whose unit current at ss_cold is 93 % of its tt value. It holds the output pair at 78 % of its tt current at ss_cold (636 against 818 uA), where the constant-gm bias gave 54 %. On the schematic of commit 109b462 ``iip3`` gives -10.98 dBm at ss_cold and -10.54 dBm at tt. The row stays in ``signoff/pending`` until an extracted run meets it.
 
 Port resistor hotter than stated in the noise bench
 ---------------------------------------------------
@@ -62,7 +64,7 @@ Comparator threshold far below half the parked IF
 
 The first comparator took its threshold from a 1 to 5 mirror under a PMOS pair near weak inversion: 84 to 101 mV over the corners, against a parked IF of 298 to 418 mV, a fifth to a third of it. A silent chain could never trip it, but a good part's margin to the threshold was three times its margin to the noise floor.
 
-The mirror is now 1 to 20, which puts the threshold at 160 to 194 mV. Because the pair stays near weak inversion the threshold grows with temperature like the old one, while the parked IF is lowest at ff_hot, so the ratio runs from 0.40 at ss_cold to 0.63 at ff_hot rather than sitting at one half everywhere.
+The mirror is now 1 to 20, which puts the threshold at 160 to 194 mV. Because the pair stays near weak inversion the threshold grows with temperature like the old one, while the parked IF is lowest at ff_hot, so the ratio runs from 0.40 at ss_cold to 0.62 at ff_hot rather than sitting at one half everywhere.
 
 Extracted LNA ran six times slower than its schematic
 -----------------------------------------------------
@@ -77,6 +79,13 @@ Extracted LNA missed S11 at ss_cold
 The first drawn LNA gave -6.9 dB of S11 at ss_cold and -9.8 dB at tt in ``signoff run signoff/lna.toml``. Trials on the extracted netlist showed that capacitance on the inputs hardly matters (20 fF more moves S11 by 0.01 dB), while each femtofarad between XP and XN, or from an input to the other side's X node, costs about 0.04 dB at ss_cold. The first layout had about 150 fF on each X node from first metal over every finger, drain tracks beside source tracks, four drain straps a side crossing the other side and 65 um straps to the output pair.
 
 The finger strips now carry no first metal, contacts are drawn only under their own track, the output quad sits directly under the NMOS pair, and each input strap runs beside the X node of its own side, which leaves about 61 fF on each X node. S11 is -9.05 dB at ss_cold. The drain side of the input stage carries about 2.3 mA per um of metal 2 and 2.5 mA per um of metal 3, above the usual estimates for this aluminium, because wider drain metal costs S11 that the circuit does not have.
+
+Input match at a hot crossing with low supply
+---------------------------------------------
+
+The crossings run of ``doc/crossings.rst`` (commit 246f086) gave an S11 of -7.12 dB and an LNA noise figure of 5.05 dB with the extracted core at ff, 85 C, 1.62 V with high R and C, against the specification's -9 dB and 5 dB. The input stage's gain A fell to about 9.4 there while high R raised R_F, so the input resistance was near 230 ohm, far from the 100 ohm that the balun expects. A trial with longer input devices and a stronger active loop gave -14.4 dB there on the schematic but raised the ff_hot overshoot to 18.9 %.
+
+The fix is the centred LNA of commit 109b462: the zero-TC bias, input devices at L = 0.18 um and R_DEG of 10 um. In hand runs A is at least 13.0 at every one of the 40 grid points (13.6 at this crossing), the input impedance at this crossing is 178 - j17 ohm on the schematic, and S11 into an ideal 100 ohm source is -10.2 dB at the worst grid point (``doc/lna_design.rst``). Its differential overshoot at ff_hot is 6.2 % on the schematic. The crossings have not been rerun on this circuit, so both misses stay in ``signoff/pending``.
 
 Mixer layout slips
 ------------------
@@ -107,3 +116,20 @@ CI past 30 minutes with the model
 ---------------------------------
 
 The first ``.ci/run`` with the model, the logic bench and the flow took 29 min 35 s, with other simulations sharing the machine. The model bench ran the conversion bench's deck unchanged after its block runs, 350 s a corner and again under the dead-bias fault. It now starts the whole converter first, beside the block runs, and runs it to 0.8 us, taking the IF over the last two 4 MHz periods and the port over the last 459 periods of 919 MHz. The next run, on commit 997eb20, passed in 28 min 30 s on an otherwise idle machine, and most of its 356 s of faults went to the dead-bias model fault's whole-converter runs, so the bench now skips the whole converter when the bias never starts from power-down, where there is no working state to compare.
+
+Bias reference oscillated
+-------------------------
+
+The first compensation of the zero-TC reference's error amplifier (pair W/L 20/1 at 24 uA each, a tail of one unit and 0.5 pF on the amplifier output) oscillated at about 120 MHz at tt and ff_hot. In a transient run a kick of 5 uA for 2 ns into the resistor node left a 0.26 V swing 150 ns later, and an ``iip3`` run showed a 120 MHz tone 4 dB under the test tones. The pole of the G node (16.4 kohm with about 0.2 pF) sat near 50 MHz, under a loop crossover near 1 GHz.
+
+The pair is now 10/0.5 on a tail of a quarter unit (12 uA), with 2 pF on the amplifier output. The same kick then settles to under 1 uV by 150 ns at tt, ss_cold and ff_hot. The bias start-up now takes 157 ns at tt and 309 ns at ss_cold on the schematic of commit 109b462, inside the specification's 1000 ns.
+
+Centring by the replica alone clipped
+-------------------------------------
+
+Centring the input impedance through the replica alone, with R_DEG shortened to 3 um (0.8 kohm), put it at 116 ohm at tt. The lightly degenerated replica then clipped. A hand two-tone run at tt gave an IM3 of -33.6 dBc at -33 dBm a tone and a third-order slope of 1.79, about -16 dBm of IIP3, and the hand noise runs lost 0.25 dB at ss_hot. The LNA now raises its loop gain instead, with input devices at L = 0.18 um, and sets R_DEG to 10 um (2.58 kohm), which gives -10.54 dBm at tt on the schematic of commit 109b462.
+
+Output fingers for high linearity loaded the loop
+-------------------------------------------------
+
+The first high-linearity setting switched in a third bank of output-pair fingers. It put 40 % more gate capacitance on X and cut A by 5 % in every setting, and in hand runs the input impedance at ss_hot rose to 201 ohm against 188 ohm. The setting now switches the output pair's source resistors instead (MSB bypasses RL, MSC adds RH), so the gates on X see the same capacitance in every setting.

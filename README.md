@@ -1,6 +1,6 @@
 # tempest-receiver: 915 MHz low-noise converter on SKY130
 
-This is the RF front end of a microcontroller's sub-GHz receiver: a differential wide-band LNA with combined active and indirect feedback, whose output current is commutated by a stacked double-balanced mixer into poly-resistor loads, followed by a source-follower IF buffer. It is matched to 50 ohm through its feedback, with no input inductor, and is DC-coupled from its pins. A constant-gm bias powers every block up and down, an LO buffer drives the switches or parks them, and a continuous-time comparator with a small sequencer checks the whole chain in production with a 1 MHz tone and no RF instruments. The LNA and the mixer, which form the core, are drawn in Magic.
+This is the RF front end of a microcontroller's sub-GHz receiver: a differential wide-band LNA with combined active and indirect feedback, whose output current is commutated by a stacked double-balanced mixer into poly-resistor loads, followed by a source-follower IF buffer. It is matched to 50 ohm through its feedback, with no input inductor, and is DC-coupled from its pins. A zero-temperature-coefficient reference biases every block and powers it up and down, two static inputs set the LNA's output current for low power or high linearity, an LO buffer drives the switches or parks them, and a continuous-time comparator with a small sequencer checks the whole chain in production with a 1 MHz tone and no RF instruments. The LNA and the mixer, which form the core, are drawn in Magic.
 
 ```
  50 ohm port -- balun (bench) --+-- RFP --+-----+   +-------+         +-----------+
@@ -9,15 +9,119 @@ This is the RF front end of a microcontroller's sub-GHz receiver: a differential
                                              ^         ^  ^                               v
  LOP/LON (bench) ---> lo_buffer -------------|---------+  |                          comparator --> CMP
                         ^   ^                |            |                               |
- EN ------------------> bias ----------------+------------+-------------------------------+
+ EN, ISET1, ISET0 ----> bias ----------------+------------+-------------------------------+
  PARK, PARK_STATE <---- sequencer (VCCD, sky130_fd_sc_hd) <---- CMP, SYNC, CLK, RST_N, START
 ```
 
+## Getting started
+
+You need the SKY130 PDK, xschem, Magic, netgen, KLayout, ngspice with XSPICE and Icarus co-simulation (d_cosim), Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts, Python 3 with NumPy, and `signoff`, the project's sign-off command. The versions installed on the machine that ran the figures of this revision are listed below.
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | 45, with KLU | every bench |
+| xschem | 3.4.7 | leaf-cell netlists, schematic pictures |
+| Magic | 8.3 revision 629 | layout scripts, extraction and DRC |
+| netgen | 1.5.321 | LVS |
+| KLayout | 0.30.8 | DRC, layout pictures |
+| Icarus Verilog | 13.0 (stable) | the sequencer inside the benches, the model, the logic bench |
+| Yosys | 0.69+post | synthesis in the sequencer's flow |
+| OpenROAD | 26Q2 | the sequencer's flow |
+| Python | 3.11.7 | measurement code, tools and tests |
+| NumPy | 2.4.6 | measurement code |
+
+The Makefile takes the PDK from `$PDK_ROOT` and falls back to `/opt/pdk` (the kit is `$PDK_ROOT/sky130A`). The sequencer's flow needs `$FLOW_HOME`, the `flow` folder of OpenROAD-flow-scripts, and `flow/run` stops when it is unset. `.ci/run` sets `PDK_ROOT=/opt/pdk` and `FLOW_HOME=/opt/orfs/flow` when they are unset, so outside CI you must export `FLOW_HOME` yourself before `make flow` or `make test`:
+
+    export FLOW_HOME=/opt/orfs/flow
+
+`signoff` judges every figure against the specification's limits. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+Build everything and run the conversion bench at the typical corner:
+
+    make main
+
+The build writes the leaf netlists, the bench decks of the other settings, the sequencer for d_cosim, both layouts and their merged extractions, and then runs `signoff sim signoff/lnc.toml conversion --corner tt` with the LNA and the mixer extracted. In a fresh clone of commit f25384f, the last commit before the zero-TC bias, `time make main` took 5 min 4 s (4 min 57 s of CPU), nearly all of it in ngspice, and ended with these lines:
+
+    signoff sim signoff/lnc.toml conversion --corner tt
+    conversion tt: idd_a=-0.0070245, ifp_i=1.4036, ifn_i=1.4029, ifp_o=0.75931, ifn_o=0.75874, idd_ma=7.0245, if_cm_v=1.4032, sink_vds_v=0.75903, cg_db=25.892, port_mv=2.3878, if_mv=47.053, cg_emf_db=23.457
+    row conversion_gain, met on the schematic: 25.8918 dB (at least 14) at tt
+    row active_current, met on the schematic: 7.02452 mA (at most 10) at tt
+    Not a sign-off. Schematic of bias, lo_buffer, if_buffer, comparator; runs in build/signoff/lnc.sim.conversion/spec
+
+The last line names the cells that came from their schematics, so the LNA and the mixer were extracted.
+
+On commit c4c8817 the same command stops at the LNA's extraction with the line below, because the committed LNA layout is still drawn for the circuit before this revision and has neither the setting switches nor the ports SEL_B and SEL_C that the schematic of commit 109b462 added. It stopped there after 9 s.
+
+    FAIL  lna: the layout does not match the schematic: the port SEL_B has no label on a drawn shape of the top cell; the port SEL_C has no label on a drawn shape of the top cell
+
+Run the measurement tests and the whole sign-off, as CI does:
+
+    make test
+
+`make test` runs `signoff run` on `signoff/lnc.toml` (the whole converter), `signoff/lna.toml` and `signoff/mixer.toml` (the drawn blocks) side by side, and tags each line with the configuration's name. `signoff/lnc.toml` also runs the model bench, the sequencer's logic bench and its OpenROAD flow.
+
+These targets run outside CI:
+
+| target | what it does | needs |
+|---|---|---|
+| `make records` | the model's gain across the band and two-tone IM3 at every corner, into `doc/records.rst` | |
+| `make flow` | the sequencer's flow alone, into `build/flow/` | OpenROAD-flow-scripts under `$FLOW_HOME` |
+| `make plots` | the datasheet's curves from the benches at tt and the model records, into `doc/images/` | matplotlib, not installed on this machine |
+| `make images` | the layout pictures | KLayout |
+| `make schematics` | the lna and mixer schematic pictures | xvfb-run, not installed on this machine, and ImageMagick |
+| `make crossings` | each block's shortest bench at nine crossings of process, supply, temperature and R and C that the locked corners leave out, into `doc/crossings.rst` | |
+
+## Bias and bias-current setting
+
+The bias holds a 16.6 kohm poly resistor at the gate voltage of a low-threshold NMOS diode near its zero-temperature-coefficient point (0.778 V) through an error amplifier. Its unit current of about 47 uA therefore follows the resistor to first order and hardly moves with temperature or supply. The start-up bench on the schematic of commit 109b462 gave 48.7 uA at tt, 45.3 uA at ss_cold, 41.5 uA at ss_hot and 54.6 uA at ff_hot. The start-up injects into the error amplifier's output while EN is high and no core current flows, and the planted dead-bias fault moves that device's drain to VBP.
+
+The specification names a beta-multiplier bias. The converter no longer uses one, because its current went as 1 / (mu R^2), 60 % of its typical value at ss_cold and 163 % at ff_hot, which made the LNA's input impedance grow about as R squared and starved the output pair at ss_cold (R4.1 to R4.3 in `doc/design_review.rst`). The LNA's hand analysis is in `doc/lna_design.rst`.
+
+ISET1 and ISET0 select the bias-current setting. They are CMOS inputs on VDDA, like EN. The bias decodes them into SEL_B and SEL_C, which switch the source resistors of the LNA's output pair, and holds both low while EN is low.
+
+| ISET1 | ISET0 | setting | SEL_B | SEL_C | output pair |
+|---|---|---|---|---|---|
+| 0 | 1 | nominal, the default | 1 | 0 | MSB bypasses RL |
+| 0 | 0 | low power | 0 | 0 | RL in series with RS, 28 % of the nominal current |
+| 1 | 0 | high linearity | 1 | 1 | MSC adds RH in parallel with RS, 1.47 times the nominal current |
+| 1 | 1 | high linearity, as 1 0 | 1 | 1 | as 1 0 |
+
+The input stage, the mixer loads and the LO drive are the same in every setting. The LO drive is not cut in low power, because most of the LO buffer's current charges the switch gates, which a weaker driver does not reduce (`doc/lna_design.rst`, section Settings). The setting is static. The sequencer never changes it, and the self-test runs in the nominal setting.
+
+The locked rows judge the nominal setting only. The other settings have their own rows in `signoff/lnc.toml`, each judged at tt and at the corner that bounds it, and a change of setting while enabled is judged by `setting_change` and `setting_change_cmp_edges`. None of these rows has run in a sign-off run yet, so no figure of the other settings is given here.
+
 ## Results
 
-The figures below come from the sign-off run inside `.ci/run` in a clean clone of commit 0e8cf7c with an empty HOME, whose transistor figures equal those of the earlier run on commit 246f086 to the last printed digit. It ended SIGNOFF PASS for `lna` and `mixer`, and SIGNOFF FAIL for `lnc` on one error: the dead-bias model fault stopped the model bench at ss_cold, which has since been repaired (`doc/failures.rst`), and no row's figure depends on it. In that run every bench simulates the LNA and the mixer from their extracted layouts (Magic, capacitance only, with each transistor's fingers joined) and the other four blocks from their schematics with estimated wire loads. The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C).
+The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Conversion gain is 20 log10 of the 4 MHz differential IF amplitude over the 919 MHz amplitude at the balun's 50 ohm port node, over exactly 1 us. Where the input is not matched, the port node carries less than half the source EMF, so the conversion bench also prints the gain referred to EMF/2 (`cg_emf_db`), which is what a 50 ohm cascade would see.
 
-Conversion gain is 20 log10 of the 4 MHz differential IF amplitude over the 919 MHz amplitude at the balun's 50 ohm port node, over exactly 1 us. Where the input is not matched, the port node carries less than half the source EMF, so the conversion bench also prints the gain referred to EMF/2 (`cg_emf_db`), which is what a 50 ohm cascade would see.
+### Schematic of commit 109b462
+
+The circuit of this revision has so far been run on its schematic only, with every block from its schematic and estimated wire loads, in the nominal setting. The runs used `signoff sim signoff/lnc.toml BENCH --corner CORNER --schematic --samples 0` on commit 109b462. The bias start-up device changed in commit a48ad1a, which moves only the start-up time. A blank cell is a corner at which the bench was not run, and the wakeup, balun, logic and flow benches were not among these runs.
+
+| figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|---|
+| conversion gain, 919 MHz RF, 915 MHz LO (dB) | conversion | >= 14 | 25.78 | 26.13 | 25.92 | 24.75 |
+| worst S11, 0.8 to 1.0 GHz (dB) | sparam | <= -9 | -18.02 | -14.83 | -11.02 | -23.63 |
+| LNA noise figure at 915 MHz (dB) | noise | <= 5 | 3.60 | 3.09 | 4.76 | 3.95 |
+| LNA IIP3, 905 and 925 MHz (dBm) | iip3 | >= -12 | -10.54 | -10.98 | | |
+| VDDA current, LO running (mA) | idd | <= 10 | 7.07 | 5.76 | 5.80 | 8.80 |
+| IF common mode (V) | conversion | | 1.399 | 1.277 | 1.269 | 1.536 |
+| follower sink drain voltage (V) | conversion | | 0.757 | 0.561 | 0.613 | 0.958 |
+| powered-down VDDA current (uA) | powerdown | <= 1 at ff_hot | | | | 0.116 |
+| differential step overshoot (%) | stability | <= 20 | 4.1 | 2.8 | 2.3 | 6.2 |
+| common-mode step overshoot (%) | stability | <= 20 | 3.8 | 3.2 | 2.9 | 4.2 |
+| bias start-up to 1 % (ns) | startup | <= 1000 | 157 | 309 | 293 | 98 |
+| comparator threshold V_TH (mV) | comparator | 80 to 240 | 172.6 | 159.7 | 194.6 | 186.0 |
+| self-test verdict | selftest | 1 | 1 | | | |
+| parked IF peak, state A and state B (mV) | selftest | | 496 and 496 | | | |
+| model minus transistors, conversion gain (dB) | model | <= 1 | 0.09 | | | |
+| enable to model gain within 1 dB of final (ns) | model | <= 2000 | 1656 | | | |
+
+The VDDA current limit of 10 mA is the specification's at tt and a project row (`active_current_corners`) at the other corners. Centring the LNA's input impedance (130 + j3 ohm differential at tt, against 169 - j25 ohm on the schematic before) improves S11 at every corner. The IIP3 at ss_cold rises from -12.67 to -10.98 dBm on the schematic, while at tt it falls from -7.05 to -10.54 dBm, because the replica's shorter degeneration narrows its linear range. The stretch IIP3 of -5 dBm is therefore met at neither of the two corners run. The load drop across the mixer loads at tt (VDDA less the IF common mode) is 1.80 - 1.399 = 0.40 V. At tt V_TH is 0.35 of the parked peak rather than near half of it. The selftest bench ran at tt only, so the self-test margins below have not been recomputed for this circuit.
+
+### Last sign-off run, commit 0e8cf7c
+
+The tables below come from the sign-off run inside `.ci/run` in a clean clone of commit 0e8cf7c with an empty HOME (run B), on the circuit before this revision, with the constant-gm bias and the input devices at L = 0.15 um. Run B's transistor figures equal those of the earlier run on commit 246f086 to the last printed digit. It ended SIGNOFF PASS for `lna` and `mixer`, and SIGNOFF FAIL for `lnc` on one error: the dead-bias model fault stopped the model bench at ss_cold, which has since been repaired (`doc/failures.rst`), and no row's figure depends on it. In that run every bench simulated the LNA and the mixer from their extracted layouts (Magic, capacitance only, with each transistor's fingers joined) and the other four blocks from their schematics with estimated wire loads.
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
@@ -44,9 +148,9 @@ Conversion gain is 20 log10 of the 4 MHz differential IF amplitude over the 919 
 | unknown outputs after reset | logic | 0 | 0 | | | |
 | route violations, setup and hold slack slow / fast (ns) | flow | 0, >= 0 | 0, 29.91 / 0.684 slow, 31.27 / 0.210 fast | | | |
 
-The IIP3 at ss_cold misses the specification's -12 dBm and is listed in `signoff/pending`, with the attempts in `doc/failures.rst`. The stretch IIP3 of -5 dBm is met only at ff_hot. At one crossing outside the locked corners (ff, 85 C, 1.62 V, high R and C) S11 and the LNA noise figure miss their limits, as `doc/crossings.rst` shows, and both are listed in `signoff/pending` with their cause. The datasheet is `doc/datasheet.rst`.
+In run B the IIP3 at ss_cold missed the specification's -12 dBm. It stays in `signoff/pending` until an extracted run meets it, and `doc/failures.rst` records the attempts and the fix. The stretch IIP3 of -5 dBm was met only at ff_hot. At one crossing outside the locked corners (ff, 85 C, 1.62 V, high R and C) S11 and the LNA noise figure missed their limits in the crossings run of `doc/crossings.rst`, and both are listed in `signoff/pending` with their cause. The datasheet is `doc/datasheet.rst`.
 
-### Schematic against extracted
+#### Schematic against extracted
 
 The rows that the specification judges both on transistors and on the extracted core were also run on the schematic of the same commit, with `signoff sim signoff/lnc.toml BENCH --corner CORNER --schematic`. Each cell gives schematic / extracted.
 
@@ -57,11 +161,11 @@ The rows that the specification judges both on transistors and on the extracted 
 | LNA noise figure (dB) | 3.64 / 3.74 | 3.43 / 3.58 | 4.51 / 4.66 | 4.03 / 4.10 |
 | LNA IIP3 (dBm) | -7.05 / -7.01 | -12.67 / -12.46 | -9.00 / -8.68 | -2.86 / -2.69 |
 
-Extraction costs S11 most. The drawn input stage adds about 60 fF to each of its X nodes, and in trials on the extracted netlist each femtofarad between the two sides there cost about 0.04 dB of S11 at ss_cold, where the worst S11 is now only 0.06 dB inside the limit.
+Extraction costs S11 most. The drawn input stage adds about 60 fF to each of its X nodes, and in trials on the extracted netlist each femtofarad between the two sides there cost about 0.04 dB of S11 at ss_cold, where the worst S11 was then only 0.06 dB inside the limit.
 
-### Self-test threshold
+#### Self-test threshold
 
-The comparator's threshold is set by a 1 to 20 mirror under its input pair and sits near half the parked IF amplitude. The table takes V_TH from the `comparator` bench and the parked peaks from the `selftest` bench of the same run. The margins use three sigma of threshold and parked offset together from the 16 mismatch samples at tt: V_TH had a sigma of 3.2 mV, and the parked offset 8.3 mV in state A and 4.9 mV in state B, so three sigma together is 27 mV. The worst parked offset over the samples was 19.2 mV. Every margin is to be at least 20 mV for a good part and 40 mV for a silent chain.
+The comparator's threshold is set by a 1 to 20 mirror under its input pair, and in run B it sat near half the parked IF amplitude. The table takes V_TH from the `comparator` bench and the parked peaks from the `selftest` bench of run B. The margins use three sigma of threshold and parked offset together from the 16 mismatch samples at tt: V_TH had a sigma of 3.2 mV, and the parked offset 8.3 mV in state A and 4.9 mV in state B, so three sigma together is 27 mV. The worst parked offset over the samples was 19.2 mV. Every margin is to be at least 20 mV for a good part and 40 mV for a silent chain.
 
 | corner | V_TH (mV) | parked peak, state A (mV) | parked peak, state B (mV) | V_TH over the smaller peak | peak - V_TH - 3 sigma (mV) | V_TH - 3 sigma (mV) |
 |---|---|---|---|---|---|---|
@@ -109,16 +213,18 @@ The sequencer (`rtl/sequencer.sv`) parks the mixer in state A after START, disca
 
 `tb/sequencer_tb.sv` runs the RTL around the model in Icarus with the tester's 1 MHz tone, SYNC and a 16.3 MHz CLK, and prints one line per case with the expected and the seen verdict. It covers a good part at five CLK phases, an open switch in each state, a dead bias with CMP low and with CMP unknown, a parked gain halved in one state, a missing SYNC, and START and reset in mid-sequence. Throughout every case it checks that PARK and PARK_STATE step through state A and then state B and that no flag rises before DONE. A halved parked gain puts the model's parked peak at 185.6 mV against a V_TH of 172.9 mV, inside the self-test's 20 mV margin, so that case only checks that the test ends with exactly one flag (it ends with PASS in both states). The self-test therefore catches a loss of parked gain only beyond about 6.6 dB at tt. `tb/sequencer_reset_tb.sv` starts every register unknown and counts the outputs that are x or z in reset and after its release. `tb/run` runs both, as the `logic` bench.
 
-`flow/run` (`make flow`, about three minutes) takes the sequencer through the stock OpenROAD-flow-scripts flow for sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock tree and detailed routing. The flow repairs timing at the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty views, the nearest ones outside 1.62 to 1.98 V and -40 to 85 C, with a hold margin of 0.1 ns. The clock period is 40 ns, a third shorter than the tester's 61.35 ns (16.3 MHz), and the port delays are a fifth of it. OpenSTA then times the routed design once per corner with only that corner's Liberty loaded, the extracted parasitics and a 5 % early and late derate. The flow's `make lvs` fails as installed, and the sequencer's LVS is not run.
+`flow/run` (`make flow`, about three minutes) takes the sequencer through the stock OpenROAD-flow-scripts flow for sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock tree and detailed routing. The flow repairs timing at the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty views with a hold margin of 0.1 ns. The kit's sky130_fd_sc_hd views are tt at 1.80 V (25 and 100 C), ss at -40 C from 1.28 to 1.76 V and at 100 C at 1.40 and 1.60 V, and ff at -40 C from 1.56 to 1.95 V and at 100 C at 1.65 and 1.95 V. The slow view lies just outside the supply and temperature ranges (1.60 V, 100 C). The fast view lies inside both ranges (1.95 V, -40 C), 30 mV under the top of the supply range, because the kit has no view above 1.95 V. The clock period is 40 ns, a third shorter than the tester's 61.35 ns (16.3 MHz), and the port delays are a fifth of it. OpenSTA then times the routed design once per corner with only that corner's Liberty loaded, the extracted parasitics and a 5 % early and late derate. The flow's `make lvs` fails as installed, and the sequencer's LVS is not run.
 
 ## Drawn blocks
 
-Both cells are drawn by short Magic Tcl scripts in `layout/` with the kit's device generators, and pass Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/lna.toml` and `signoff/mixer.toml`. Every port is labelled on metal in the top cell. Magic's extraction gives one instance per finger, which made a conversion run six times longer, so `make extracted` joins each transistor's fingers (`tools/merge_fingers.py`) and every bench simulates that netlist. It keeps every extracted capacitor, and sign-off holds it to the schematic.
+Both cells are drawn by short Magic Tcl scripts in `layout/` with the kit's device generators, and in run B they passed Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/lna.toml` and `signoff/mixer.toml`. The committed LNA layout is still that of run B (input devices at L = 0.15 um) and has no setting switches, so on commit c4c8817 signoff refuses its extraction. Every port is labelled on metal in the top cell. Magic's extraction gives one instance per finger, which made a conversion run six times longer, so `make extracted` joins each transistor's fingers (`tools/merge_fingers.py`) and every bench simulates that netlist. It keeps every extracted capacitor except, in the LNA, Magic's count of metal 4 over metal 3 inside each MIM, which the MIM model already holds (`--remove-mim-overlap`, set by the Makefile variable `MIM_OVERLAP_lna`). The mixer keeps that count, because signoff refuses the corrected mixer netlist, which holds 139.1 fF of wiring, under half of the 522.5 fF that Magic finds. Sign-off holds the merged netlist to the schematic.
 
 | cell | size (um) | wiring capacitance (fF) |
 |---|---|---|
 | lna | 85.7 x 152.6 | 639 |
 | mixer | 132.5 x 70.1 | 522 |
+
+The sizes and wiring figures are those of the layouts in run B, with Magic's MIM overlap counted.
 
 The LNA's input NMOS and PMOS pairs are single interdigitated rows of two-finger units in ABBA order with a dummy at each end, inside a substrate ring and an n-well ring. The output pair and the replica pair are cross-coupled quads with dummy islands at the row ends, and the feedback, degeneration and RDEG resistors sit in arrays with a dummy on each side. The two halves are mirrored about the centre line, which leaves INP and INN at 143 and 142 fF and XP and XN at 62 and 61 fF of wiring. The mixer's four switches are two rows of six two-finger units, ABABAB over its mirror, so all four share one centroid, with VSS dummies at the row ends and a substrate ring around the quad. The loads sit side by side between dummies, and the three filter capacitors in one row with C3 between C1 and C2.
 
@@ -127,31 +233,6 @@ The LNA's input NMOS and PMOS pairs are single interdigitated rows of two-finger
 ![Mixer layout](doc/images/mixer_layout.png)
 
 The pictures are made by `make images` (`tools/layout_png.py`, KLayout) from the built layouts.
-
-## Getting started
-
-You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), xschem, Magic, KLayout, ngspice 45 with XSPICE and Icarus co-simulation, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, and `signoff`, the project's sign-off command. `signoff` judges every figure against the specification's limits. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
-
-Build everything and run the conversion bench at the typical corner:
-
-    make main
-
-Run the measurement tests and the whole sign-off, as CI does:
-
-    make test
-
-`make test` runs `signoff run` on `signoff/lnc.toml` (the whole converter), `signoff/lna.toml` and `signoff/mixer.toml` (the drawn blocks) side by side, and tags each line with the configuration's name. `signoff/lnc.toml` also runs the model bench, the sequencer's logic bench and its OpenROAD flow, which needs OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default in `.ci/run`).
-
-These targets run outside CI:
-
-| target | what it does | needs |
-|---|---|---|
-| `make records` | the model's gain across the band and two-tone IM3 at every corner, into `doc/records.rst` | |
-| `make flow` | the sequencer's flow alone, into `build/flow/` | OpenROAD-flow-scripts |
-| `make plots` | the datasheet's curves from the benches at tt and the model records, into `doc/images/` | matplotlib |
-| `make images` | the layout pictures | KLayout |
-| `make schematics` | the lna and mixer schematic pictures | xvfb-run and ImageMagick |
-| `make crossings` | each block's shortest bench at nine crossings of process, supply, temperature and R and C that the locked corners leave out, into `doc/crossings.rst` | |
 
 ## Layout of the project
 
@@ -168,7 +249,7 @@ These targets run outside CI:
 | `lncmeas/` | measurement code that the benches' post steps run (tones, settling, intercepts, overshoot, noise shares), and the model bench |
 | `tools/` | finger merge of the extraction, netlist comparison, the crossings and records runs, and the pictures and curves |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | datasheet, design review, design failures, crossings, model records |
+| `doc/` | datasheet, LNA design note, design review, design failures, crossings, model records |
 | `tests/` | tests of the measurement code, the finger merge and the netlist comparison, test inputs and planted faults |
 
 ## CPU time
