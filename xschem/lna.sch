@@ -7,7 +7,7 @@ E {}
 T {3.2 pF, couples the PMOS gate above 5 MHz} -865 -285 0 0 0.2 0.2 {}
 T {about 8 k, gate bias, settles the PMOS gate within 0.2 us of wake-up} -725 -430 0 0 0.2 0.2 {}
 T {2.6 k, sets the output pair's current with the replica tail} -965 -115 0 0 0.2 0.2 {}
-T {input device and current source, 50 diode units, 2 mA, L=0.18 for output resistance} -605 -350 0 0 0.2 0.2 {}
+T {input device and current source, 22.5 times M3, L=0.18 for output resistance} -605 -350 0 0 0.2 0.2 {}
 T {input device, L=0.18 raises the loop gain A to 16} -605 -20 0 0 0.2 0.2 {}
 T {output device, about 0.8 mA at typical in the nominal setting} -265 -205 0 0 0.2 0.2 {}
 T {150 ohm, with the switch in series sets the nominal current} -265 -25 0 0 0.2 0.2 {}
@@ -16,7 +16,7 @@ T {tail, 2 bias units, caps the replica current} -295 315 0 1 0.2 0.2 {}
 T {3.2 pF, couples the PMOS gate above 5 MHz} 865 -285 0 1 0.2 0.2 {}
 T {about 8 k, gate bias, settles the PMOS gate within 0.2 us of wake-up} 725 -430 0 1 0.2 0.2 {}
 T {2.6 k, sets the output pair's current with the replica tail} 965 -115 0 1 0.2 0.2 {}
-T {input device and current source, 50 diode units, 2 mA, L=0.18 for output resistance} 605 -350 0 1 0.2 0.2 {}
+T {input device and current source, 22.5 times M3, L=0.18 for output resistance} 605 -350 0 1 0.2 0.2 {}
 T {input device, L=0.18 raises the loop gain A to 16} 605 -20 0 1 0.2 0.2 {}
 T {output device, about 0.8 mA at typical in the nominal setting} 265 -205 0 1 0.2 0.2 {}
 T {150 ohm, with the switch in series sets the nominal current} 265 -25 0 1 0.2 0.2 {}
@@ -24,7 +24,7 @@ T {replica pair, cross-coupled, low threshold for tail headroom} 335 140 0 0 0.2
 T {tail, 2 bias units, caps the replica current} 295 315 0 0 0.2 0.2 {}
 T {2.5 k, replica transconductance near 0.5 mS} 15 200 0 0 0.2 0.2 {}
 T {diode, 4 fingers of an input PMOS} 15 -520 0 0 0.2 0.2 {}
-T {two bias units, slews both PMOS gates at wake-up} 15 -325 0 0 0.2 0.2 {}
+T {2.2 bias units, slews both PMOS gates at wake-up and sets 2.1 mA a side} 15 -325 0 0 0.2 0.2 {}
 N -880 -360 -980 -360 {lab=INP}
 N -980 -360 -980 -200 {lab=INP}
 N -980 -200 -980 -130 {lab=INP}
@@ -209,11 +209,11 @@ C {sky130_fd_pr/res_high_po.sym} 0 160 0 0 {name=RDEG W=1.41 L=10 model=res_high
 C {lab_wire.sym} -150 130 0 1 {name=l30 sig_type=std_logic lab=SRP}
 C {lab_wire.sym} 150 190 0 1 {name=l31 sig_type=std_logic lab=SRN}
 C {lab_pin.sym} -20 160 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} -20 -460 0 0 {name=M3 L=0.18 W=15.6 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_hvt.sym} -20 -460 0 0 {name=M3 L=0.18 W=16 nf=4 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -370 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 -370 0 0 {name=M4 L=0.5 W=4.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
