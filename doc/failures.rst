@@ -139,4 +139,4 @@ Input stage woke slowly behind its PMOS gates
 
 After the input devices were lengthened and C1 grew to 3.2 pF, the model's gain settling missed its 2 us at ss_cold (2123 ns) and ss_hot (2244 ns) in ``signoff sim signoff/lnc.toml model --schematic`` on commit 109b462. The LNA block run showed the LNA's current 5 % short of its final value 2 us after the bias step at ss_hot. Both PMOS gates hang from BP through 37 kohm each and carry C1 to the pins, so one bias unit in M4 had to slew 7 pF, and the gates then followed the pins' 0.74 V rise through a 133 ns time constant.
 
-The gate resistors are now 8 um long (about 8 kohm) and M4 carries two units, with M3 at four fingers of the input PMOS. The same block run settles to 1 % in 698 ns at ss_hot, against 2459 ns before, and the model's gain settles in 730 ns at ss_cold and 726 ns at ss_hot (commit b55e647, schematic). The PMOS gate's high-pass corner moves to about 5 MHz, so at the self-test's 1 MHz the PMOS adds little and the parked amplitude falls toward twice V_TH.
+The gate resistors are now 8 um long (about 8 kohm) and M4 carries two units, with M3 at four fingers of the input PMOS. The same block run settles to 1 % in 698 ns at ss_hot, against 2459 ns before, and the model's gain settles in 730 ns at ss_cold and 726 ns at ss_hot (commit b55e647, schematic). The PMOS gate's high-pass corner moves to about 5 MHz, so at the self-test's 1 MHz the PMOS adds less, and the parked peak at tt fell from 496 to 437 mV (``selftest``, schematic, commit b55e647), 2.5 times V_TH.
