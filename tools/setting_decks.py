@@ -15,9 +15,13 @@ SETTINGS = {
     "high_linearity": ("1", "0", "high-linearity"),
 }
 
-# two-tone levels of the iip3 copies
+# The iip3 copies keep the nominal deck's backoff from compression, so that the IM3 slope stays
+# near 3: each tone sits 15.5 and 9.5 dB below the setting's input 1 dB compression point, as -33
+# and -27 dBm do below the nominal -17.5 dBm. The compression points come from one 915 MHz tone
+# in 2 dB steps at tt on the schematics of commit 629a6a0, read at the parked switches over the
+# last 200 ns of a 300 ns run: nominal -17.5, high linearity -18.5 and low power -16.9 dBm.
 IIP3_TONES = {
-    "high_linearity": (-33, -27),
+    "high_linearity": (-34.0, -28.0),
 }
 
 # nominal bench and the settings that it is copied into
