@@ -114,3 +114,8 @@ plots: records $(PLOT_BENCHES:%=build/plots/%.done)
 build/plots/%.done: benches/%.sp $(NETLISTS) $(EXTRACTED) build/rtl/sequencer.vvp $(wildcard spice/*.spice benches/models/*.spice)
 	signoff sim signoff/lnc.toml $* --corner tt --samples 0 --out build/plots/$*
 	@touch $@
+
+# current density of every DC branch of the drawn blocks at ff_hot, into doc/current_density.rst
+.PHONY: density
+density: all
+	tools/current_density.py
