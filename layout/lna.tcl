@@ -252,7 +252,7 @@ proc input_row {cell yc w pattern tracks gates ring_x ring_y} {
 # Place the input NMOS pair
 # Pattern ABBA with A as M1P (INP, drain XP) and B as M1N (INN, drain XN).
 set n_tracks {a {1.75 2.35} source {-0.7 0.7} b {-2.35 -1.75}}
-set n_gates {top_near {4.15 4.95} top_far {5.35 6.15} bottom_near {-4.95 -4.15} bottom_far {-6.15 -5.35}}
+set n_gates {top_near {4.15 4.55} top_far {4.95 5.35} bottom_near {-4.55 -4.15} bottom_far {-5.35 -4.95}}
 set n_pattern [lrepeat 12 A B B A]
 set n_pattern [concat {*}$n_pattern]
 place in_n 0 0
@@ -260,7 +260,7 @@ input_row in_n 0 5 $n_pattern $n_tracks $n_gates 24.09 3.68
 
 # Place the input PMOS pair
 # M2P (GP, drain XP) is A and M2N (GN, drain XN) is B; 45 units each, so one AB pair sits at the centre.
-set y_p 11.4
+set y_p 10.6
 set p_tracks {a {1.35 1.95} source {-0.6 0.6} b {-1.95 -1.35}}
 set p_gates {top_near {3.65 4.05} top_far {4.45 4.85} bottom_near {-4.05 -3.65} bottom_far {-4.85 -4.45}}
 set p_pattern [concat {*}[lrepeat 11 A B B A] A B {*}[lrepeat 11 A B B A]]
@@ -276,38 +276,24 @@ rect m3 -43.9 [expr {$y_p - 1.95}] 43.9 [expr {$y_p - 1.35}]
 rect m3 -47.9 [expr {$y_p - 0.6}] 47.9 [expr {$y_p + 0.6}]
 
 # Lay the gate tracks, INP and INN out to the cell edges
-track 5.35 6.15 -51.0 24.0
-track 4.15 4.95 -24.0 51.0
-track -4.95 -4.15 -25.5 24.0
-track -6.15 -5.35 -24.0 25.5
+track 4.95 5.35 -51.0 24.0
+track 4.15 4.55 -24.0 51.0
+track -4.55 -4.15 -25.5 24.0
+track -5.35 -4.95 -24.0 25.5
 foreach {y1 y2 x1 x2} {4.45 4.85 -45.6 44.0  3.65 4.05 -44.0 45.6  -4.05 -3.65 -45.6 44.0  -4.85 -4.45 -44.0 45.6} {
     track [expr {$y_p + $y1}] [expr {$y_p + $y2}] $x1 $x2
 }
 
-# Join the gate tracks of each input device at three places on the way to its capacitor
-# Narrow gate tracks fed at one end would add several ohms to the gate, so the fourth-metal
-# risers feed them along the row, and a wide track beside the row carries INP and INN from the pins.
-foreach x {-25.0 -16.0 -8.0} {
-    riser $x -4.95 20.0 0.6
-    array via2 $x 5.75 2 1
-    array via3 $x 5.75 2 1
-    array via2 $x -4.55 2 1
-    array via3 $x -4.55 2 1
-    riser [expr {-$x}] -6.15 20.0 0.6
-    array via2 [expr {-$x}] 4.55 2 1
-    array via3 [expr {-$x}] 4.55 2 1
-    array via2 [expr {-$x}] -5.75 2 1
-    array via3 [expr {-$x}] -5.75 2 1
+# Join the gate tracks of each input device at the row ends
+riser -25.0 -4.55 20.0 0.3
+riser 25.0 -5.35 20.0 0.3
+foreach {x y} {-25.0 5.15  -25.0 -4.35  25.0 4.35  25.0 -5.15} {
+    stack $x $y 1 1
 }
-track 3.35 6.15 -51.0 -24.6
-track -6.15 -3.35 24.6 51.0
-foreach x {-45.2 -36.0 -20.0 12.0 31.0} {
-    riser $x [expr {$y_p - 4.05}] [expr {$y_p + 4.85}] 0.3
-    stack $x [expr {$y_p + 4.65}] 1 1
-    stack $x [expr {$y_p - 3.85}] 1 1
-    riser [expr {-$x}] [expr {$y_p - 4.85}] [expr {$y_p + 4.05}] 0.3
-    stack [expr {-$x}] [expr {$y_p + 3.85}] 1 1
-    stack [expr {-$x}] [expr {$y_p - 4.65}] 1 1
+riser -45.2 [expr {$y_p - 4.05}] [expr {$y_p + 4.85}] 0.3
+riser 45.2 [expr {$y_p - 4.85}] [expr {$y_p + 4.05}] 0.3
+foreach {x y} {-45.2 4.65  -45.2 -3.85  45.2 3.85  45.2 -4.65} {
+    stack $x [expr {$y_p + $y}] 1 1
 }
 
 # Join the input pair drains, PMOS to NMOS, on fourth metal, with two straps a net placed mirror-wise
@@ -320,16 +306,14 @@ foreach {x track} {-2.7 a 5.4 a -5.4 b 2.7 b} {
     array via3 $x [expr {$y_p + $s * 1.45}] 4 2
 }
 
-# Place the coupling capacitors, bottom plates tapped down onto the PMOS gate tracks
-set y_c 38.0
+# Place the coupling capacitors, bottom plates on the PMOS gate tracks
+set y_c 36.5
 place coupling_cap -23.2 $y_c
 place coupling_cap 23.2 $y_c h
-foreach x {-41.0 -36.0 -28.5 -20.0 -9.0 -4.0} {
-    rect m3 [expr {$x - 0.5}] [expr {$y_p + 4.45}] [expr {$x + 0.5}] [expr {$y_c - 20.0}]
-    tap $x [list [expr {$y_p + 4.45}] [expr {$y_p + 4.85}]] 0.4
-    rect m3 [expr {-$x - 0.5}] [expr {$y_p + 3.65}] [expr {-$x + 0.5}] [expr {$y_c - 20.0}]
-    tap [expr {-$x}] [list [expr {$y_p + 3.65}] [expr {$y_p + 4.05}]] 0.4
-}
+rect m3 -20.5 [expr {$y_p + 4.45}] -19.5 16.5
+tap -20.0 [list [expr {$y_p + 4.45}] [expr {$y_p + 4.85}]] 0.4
+rect m3 19.5 [expr {$y_p + 3.65}] 20.5 16.5
+tap 20.0 [list [expr {$y_p + 3.65}] [expr {$y_p + 4.05}]] 0.4
 
 # Place the gate bias resistors between the capacitors, GP and GN on the bottom plates
 set y_r 50.0
@@ -652,13 +636,13 @@ riser 5.4 [expr {$y_rb - 1.9}] 1.05 0.25
 riser -5.4 [expr {$y_rb - 1.9}] -2.35 0.25
 riser 2.7 -31.3 -2.35 0.25
 strap -3.6 -43.8 -4.15
-tap -3.6 {-4.95 -4.15}
+tap -3.6 {-4.55 -4.15}
 strap 4.5 [expr {$y_ra + 0.3}] -4.15
-tap 4.5 {-4.95 -4.15}
-strap -4.5 [expr {$y_ra + 0.3}] -5.35
-tap -4.5 {-6.15 -5.35}
-strap 3.6 -43.8 -5.35
-tap 3.6 {-6.15 -5.35}
+tap 4.5 {-4.55 -4.15}
+strap -4.5 [expr {$y_ra + 0.3}] -4.95
+tap -4.5 {-5.35 -4.95}
+strap 3.6 -43.8 -4.95
+tap 3.6 {-5.35 -4.95}
 strap -0.9 [expr {$y_d + 5.9}] [expr {$y_ra - 0.3}]
 strap 1.8 -25.8 [expr {$y_rb - 0.3}]
 strap -1.8 -26.6 [expr {$y_rb - 0.3}]
@@ -692,8 +676,8 @@ tap -50.8 {60.0 60.4}
 pin VDDA m2 -51.0 71.5 51.0 75.5
 pin VSS m2 -51.0 76.0 51.0 80.0
 pin VBN m3 -51.0 55.0 -50.6 60.4
-pin INP m2 -51.0 3.35 -50.4 6.15
-pin INN m2 50.4 -6.15 51.0 -3.35
+pin INP m2 -51.0 4.95 -50.4 5.35
+pin INN m2 50.4 4.15 51.0 4.55
 pin OUTP m3 -7.05 -100.3 -6.15 -99.7
 pin OUTN m3 6.15 -100.3 7.05 -99.7
 pin SEL_B m2 -51.0 -89.5 -50.4 -89.1

@@ -317,7 +317,7 @@ def run_operating_point():
 LNA_VSS = ("m1p", "m1n", "m7p", "m7n", "m4", "msbp", "msbn", "mscp", "mscn", "rlp", "rln")
 LNA_VDDA = ("m2p", "m2n", "m3")
 
-Y_P = 11.4
+Y_P = 10.6
 Y_OA, Y_OB = -8.3, -11.5
 Y_H, Y_S, Y_W = -67.1, -74.5, -95.0
 PMOS_BOX = (-44.4, Y_P - 2.1, 44.4, Y_P + 2.1)
