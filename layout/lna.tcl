@@ -148,7 +148,7 @@ device in_p sky130_fd_pr__pfet_01v8_hvt [dict merge $full $split {w 4 l 0.18 nf 
 device coupling_cap sky130_fd_pr__cap_mim_m3_1 {w 40 l 40}
 device gate_res sky130_fd_pr__res_high_po_0p35 {w 0.35 l 8 nx 2 guard 1}
 set w_m3 4.0
-set w_m4 4.4
+set w_m4 4.8
 device bias_p sky130_fd_pr__pfet_01v8_hvt [dict merge $full [list w $w_m3 l 0.18 nf 4 guard 1 set_y_to_guard 1.05]]
 device bias_n sky130_fd_pr__nfet_01v8 [list w $w_m4 l 0.5 nf 1 guard 1]
 device out_n sky130_fd_pr__nfet_01v8 [dict merge $full {w 2 l 0.15 nf 25 guard 0}]
@@ -160,7 +160,8 @@ device feedback_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 10.5 nx 4 guard 1}
 device replica_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 10 nx 3 guard 1}
 device high_res sky130_fd_pr__res_high_po_2p85 {w 2.82 l 1 nx 4 guard 1 wmin 2.82}
 device source_res sky130_fd_pr__res_high_po_5p73 {w 5.73 l 2.1 nx 4 guard 1}
-device low_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3 nx 4 guard 1}
+set l_rl 2.0
+device low_res sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l_rl nx 4 guard 1]
 device switch_b sky130_fd_pr__nfet_01v8 [dict merge $full {w 5 l 0.15 nf 4 guard 0}]
 device switch_c sky130_fd_pr__nfet_01v8 [dict merge $full {w 6 l 0.15 nf 2 guard 0}]
 gate_pads in_n 98 5 0.18 0 {0 97}
@@ -555,8 +556,10 @@ foreach x {-9.315 9.315} {
 # Place the low-power resistors from SBP and SBN to VSS
 set y_l -82.9
 place low_res 0 $y_l
-set sl [list [expr {$y_l + 2.4}] [expr {$y_l + 3.1}]]
-set vl [list [expr {$y_l - 3.1}] [expr {$y_l - 2.4}]]
+# the heads' tracks and the guard straps sit at fixed distances from the resistor's ends
+set h_l [expr {$l_rl / 2.0}]
+set sl [list [expr {$y_l + $h_l + 0.9}] [expr {$y_l + $h_l + 1.6}]]
+set vl [list [expr {$y_l - $h_l - 1.6}] [expr {$y_l - $h_l - 0.9}]]
 track {*}$sl -13.05 -0.25
 track {*}$sl 0.25 13.05
 track {*}$vl -1.75 1.75
@@ -568,8 +571,8 @@ foreach x {-0.945 0.945} {
 foreach x {-12.6 12.6} { tap $x $sl 0.4 }
 tap 0 $vl
 foreach x {-2.835 2.835} {
-    rect li [expr {$x - 0.35}] [expr {$y_l + 3.5}] [expr {$x + 0.35}] [expr {$y_l + 4.2}]
-    rect li [expr {$x - 0.35}] [expr {$y_l - 4.2}] [expr {$x + 0.35}] [expr {$y_l - 3.5}]
+    rect li [expr {$x - 0.35}] [expr {$y_l + $h_l + 2.0}] [expr {$x + 0.35}] [expr {$y_l + $h_l + 2.7}]
+    rect li [expr {$x - 0.35}] [expr {$y_l - $h_l - 2.7}] [expr {$x + 0.35}] [expr {$y_l - $h_l - 2.0}]
 }
 
 # Place the setting switches on the bottom VSS track

@@ -24,7 +24,7 @@ T {replica pair, cross-coupled, low threshold for tail headroom} 335 140 0 0 0.2
 T {tail, 2 bias units, caps the replica current} 295 315 0 0 0.2 0.2 {}
 T {2.5 k, replica transconductance near 0.5 mS} 15 200 0 0 0.2 0.2 {}
 T {diode, 4 fingers of an input PMOS} 15 -520 0 0 0.2 0.2 {}
-T {2.2 bias units, slews both PMOS gates at wake-up and sets 2.1 mA a side} 15 -325 0 0 0.2 0.2 {}
+T {2.4 bias units, slews both PMOS gates at wake-up and sets 2.3 mA a side for the noise figure at ss_hot} 15 -325 0 0 0.2 0.2 {}
 N -880 -360 -980 -360 {lab=INP}
 N -980 -360 -980 -200 {lab=INP}
 N -980 -200 -980 -130 {lab=INP}
@@ -213,7 +213,7 @@ C {sky130_fd_pr/pfet_01v8_hvt.sym} -20 -460 0 0 {name=M3 L=0.18 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} -20 -370 0 0 {name=M4 L=0.5 W=4.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -20 -370 0 0 {name=M4 L=0.5 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -222,8 +222,8 @@ C {lab_pin.sym} 0 -340 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -370 0 0 {name=l35 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 110 -460 0 1 {name=l36 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 110 -370 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {bypassed outside the low-power setting, cuts the output pair to 28 %} -620 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -600 580 0 0 {name=RLP W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
+T {bypassed outside the low-power setting, cuts the output pair to 32 % and keeps 14 dB of gain} -620 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -600 580 0 0 {name=RLP W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -600 550 0 1 {name=l101 sig_type=std_logic lab=SBP}
 C {lab_pin.sym} -600 610 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -620 580 0 0 {name=l103 sig_type=std_logic lab=VSS}
@@ -249,8 +249,8 @@ C {lab_pin.sym} -180 550 0 1 {name=l111 sig_type=std_logic lab=SHP}
 C {lab_pin.sym} -220 580 0 0 {name=l112 sig_type=std_logic lab=SEL_C}
 C {lab_pin.sym} -180 610 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 580 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {bypassed outside the low-power setting, cuts the output pair to 28 %} 280 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 580 0 0 {name=RLN W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
+T {bypassed outside the low-power setting, cuts the output pair to 32 % and keeps 14 dB of gain} 280 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 580 0 0 {name=RLN W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 550 0 1 {name=l115 sig_type=std_logic lab=SBN}
 C {lab_pin.sym} 300 610 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 580 0 0 {name=l117 sig_type=std_logic lab=VSS}
