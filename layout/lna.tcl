@@ -160,7 +160,7 @@ device feedback_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 10.5 nx 4 guard 1}
 device replica_res sky130_fd_pr__res_high_po_1p41 {w 1.41 l 10 nx 3 guard 1}
 device high_res sky130_fd_pr__res_high_po_2p85 {w 2.82 l 1 nx 4 guard 1 wmin 2.82}
 device source_res sky130_fd_pr__res_high_po_5p73 {w 5.73 l 2.1 nx 4 guard 1}
-set l_rl 2.0
+set l_rl 0.7
 device low_res sky130_fd_pr__res_high_po_1p41 [list w 1.41 l $l_rl nx 4 guard 1]
 device switch_b sky130_fd_pr__nfet_01v8 [dict merge $full {w 5 l 0.15 nf 4 guard 0}]
 device switch_c sky130_fd_pr__nfet_01v8 [dict merge $full {w 6 l 0.15 nf 2 guard 0}]

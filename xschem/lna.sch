@@ -222,8 +222,8 @@ C {lab_pin.sym} 0 -340 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -370 0 0 {name=l35 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 110 -460 0 1 {name=l36 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 110 -370 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {bypassed outside the low-power setting, cuts the output pair to 32 % and keeps 14 dB of gain} -620 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -600 580 0 0 {name=RLP W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
+T {bypassed outside the low-power setting, cuts the output pair to 45 %, which keeps the noise figure under 5 dB} -620 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -600 580 0 0 {name=RLP W=1.41 L=0.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -600 550 0 1 {name=l101 sig_type=std_logic lab=SBP}
 C {lab_pin.sym} -600 610 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -620 580 0 0 {name=l103 sig_type=std_logic lab=VSS}
@@ -249,8 +249,8 @@ C {lab_pin.sym} -180 550 0 1 {name=l111 sig_type=std_logic lab=SHP}
 C {lab_pin.sym} -220 580 0 0 {name=l112 sig_type=std_logic lab=SEL_C}
 C {lab_pin.sym} -180 610 0 1 {name=l113 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 580 0 1 {name=l114 sig_type=std_logic lab=VSS}
-T {bypassed outside the low-power setting, cuts the output pair to 32 % and keeps 14 dB of gain} 280 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 580 0 0 {name=RLN W=1.41 L=2 model=res_high_po spiceprefix=X mult=1}
+T {bypassed outside the low-power setting, cuts the output pair to 45 %, which keeps the noise figure under 5 dB} 280 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 580 0 0 {name=RLN W=1.41 L=0.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 550 0 1 {name=l115 sig_type=std_logic lab=SBN}
 C {lab_pin.sym} 300 610 0 1 {name=l116 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 580 0 0 {name=l117 sig_type=std_logic lab=VSS}

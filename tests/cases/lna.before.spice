@@ -1,4 +1,4 @@
-* Written by xschem from xschem/lna.sch (the Makefile's netlist rule), after M4 went to W=4.8 and the low-power resistors R_L to L=2, and kept as the reference that a redrawn schematic's netlist must match
+* Written by xschem from xschem/lna.sch (the Makefile's netlist rule), after M4 went to W=4.8 and the low-power resistors R_L to L=0.7, and kept as the reference that a redrawn schematic's netlist must match
 .subckt lna VDDA VSS INP INN OUTP OUTN VBN SEL_B SEL_C
 *.PININFO VDDA:B VSS:B INP:I INN:I OUTP:O OUTN:O VBN:I SEL_B:I SEL_C:I
 XM2P XP GP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt L=0.18 W=360 nf=90 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
@@ -34,13 +34,13 @@ XM3 BP BP VDDA VDDA sky130_fd_pr__pfet_01v8_hvt L=0.18 W=16 nf=4 ad='int((nf+1)/
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM4 BP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=4.8 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRLP VSS SBP VSS sky130_fd_pr__res_high_po W=1.41 L=2 mult=1 m=1
+XRLP VSS SBP VSS sky130_fd_pr__res_high_po W=1.41 L=0.7 mult=1 m=1
 XMSBP SBP SEL_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRHP SHP SOP VSS sky130_fd_pr__res_high_po W=2.82 L=1 mult=1 m=1
 XMSCP SHP SEL_C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRLN VSS SBN VSS sky130_fd_pr__res_high_po W=1.41 L=2 mult=1 m=1
+XRLN VSS SBN VSS sky130_fd_pr__res_high_po W=1.41 L=0.7 mult=1 m=1
 XMSBN SBN SEL_B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRHN SHN SON VSS sky130_fd_pr__res_high_po W=2.82 L=1 mult=1 m=1
