@@ -38,6 +38,8 @@ ccmp CMP 0 5f
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 save v(emf) v(port) v(ifp) v(ifn) v(xdut.ifp_i) v(xdut.ifn_i) v(vdda) i(vdda)
 tran 5p 1.3u 0.29u 20p

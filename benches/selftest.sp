@@ -56,6 +56,8 @@ xlogic VCCD VSS CLK RST_N START SYNC CMP PARK PARK_STATE DONE PASS FAIL selftest
 .control
 run
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 let ifd = v(ifp) - v(ifn)
 wrdata selftest.dat ifd v(cmp) v(park_state) v(done) v(pass) v(fail)

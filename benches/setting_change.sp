@@ -45,6 +45,8 @@ ccmp CMP 0 5f
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 set max_step = 0.5n
 save v(vdda) v(ifp) v(ifn) v(cmp) i(vdda)

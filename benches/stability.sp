@@ -72,6 +72,8 @@ rref_link_n ref_tester_cn ref_n {fixture == 2 ? 1m : 1T}
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 
 * input resistance per pin at 915 MHz, differential and common mode, no fixture

@@ -40,6 +40,8 @@ ccmp CMP 0 5f
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 save v(port) v(ifp) v(ifn) i(vdda)
 

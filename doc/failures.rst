@@ -140,3 +140,42 @@ Input stage woke slowly behind its PMOS gates
 After the input devices were lengthened and C1 grew to 3.2 pF, the model's gain settling missed its 2 us at ss_cold (2123 ns) and ss_hot (2244 ns) in ``signoff sim signoff/lnc.toml model --schematic`` on commit 109b462. The LNA block run showed the LNA's current 5 % short of its final value 2 us after the bias step at ss_hot. Both PMOS gates hang from BP through 37 kohm each and carry C1 to the pins, so one bias unit in M4 had to slew 7 pF, and the gates then followed the pins' 0.74 V rise through a 133 ns time constant.
 
 The gate resistors are now 8 um long (about 8 kohm) and M4 carries two units, with M3 at four fingers of the input PMOS. The same block run settles to 1 % in 698 ns at ss_hot, against 2459 ns before, and the model's gain settles in 730 ns at ss_cold and 726 ns at ss_hot (commit b55e647, schematic). The PMOS gate's high-pass corner moves to about 5 MHz, so at the self-test's 1 MHz the PMOS adds less, and the parked peak at tt fell from 496 to 437 mV (``selftest``, schematic, commit b55e647), 2.5 times V_TH.
+
+Noise figure at ss_hot after the LNA was redrawn
+------------------------------------------------
+
+The ``.ci/run`` on commit 0ec80d7 gave an LNA noise figure of 5.009 dB at ss_hot with the extracted core, against the specification's 5 dB, while the schematic gave 4.80 dB. Centring the input near 130 ohm had removed the voltage step-up that used to hide the later stages' noise, and the drawn layout's capacitance on the X nodes and pins added about 0.2 dB.
+
+M4 now carries 2.4 bias units instead of 2.2 (W = 4.8 um), which raises the input stage's current by 9 % to 2.34 mA a side at tt (operating point of the extracted core, commit 6a53f23). F - 1 at ss_hot fell from 2.02 to 1.86 on the schematic (4.80 to 4.57 dB), and ``signoff sim signoff/lnc.toml noise --corner ss_hot`` on the extracted core of commit 6a53f23 gave 4.87 dB. The price is supply current. The conversion bench at ff_hot on the same tree drew 9.88 mA with the LO running, under the 10 mA of ``active_current_corners``. A step to 2.6 units was not tried, because it would cross that row at ff_hot.
+
+Low-power setting
+-----------------
+
+The low-power setting opens MSB, so R_L adds to the output pair's degeneration. The setting has its own rows for current (at most 5.22 mA, 70 % of the nominal 7.46 mA at tt when the row was written), conversion gain (at least 14 dB) and noise figure (at most 5 dB). Three values of R_L were tried with the extracted core. The noise figure is at tt, the gain at the corner that bounds it, and the current at tt.
+
+==========  =================  ==========  ===========  ===========  ====================
+R_L length  output pair share  VDDA (mA)   gain (dB)    NF (dB)      run
+==========  =================  ==========  ===========  ===========  ====================
+3 um        28 %               6.35        13.51        6.20         ``.ci/run``, 0ec80d7
+2 um        32 %               6.90        14.88        5.55         ``signoff sim``, 6a53f23
+0.7 um      45 %               7.11        XXGAIN07     4.77         ``signoff sim``, 247e597
+==========  =================  ==========  ===========  ===========  ====================
+
+The noise figure is set by the mixer's load resistors behind the output pair's transconductance, whose noise share grows as the inverse square of g_m5. At 28 % of the nominal current each load's share was 0.62 of the port's, against 0.04 in the nominal setting. On the schematic, L = 1.5 um gave 5.01 dB and L = 1.2 um 4.80 dB. R_L = 0.7 um was kept.
+
+The current row is out of reach while the input stage keeps its current, as the setting requires. With R_L = 200 um, so that the output pair carries almost nothing, the VDDA current at tt was still 6.25 mA on the schematic, above the row's 5.22 mA. The input stage alone draws 4.7 mA, and the LO buffer, the IF followers, the bias and the comparator draw the rest. The row stays in ``signoff/pending`` with its best figure.
+
+High-linearity intercept
+------------------------
+
+The high-linearity setting closes MSC, which puts RH in parallel with the output pair's degeneration. Only the output pair's current scales in this setting, and its intercept did not follow it. The ``iip3_high_linearity`` bench at tt on the schematic of commit 247e597 gave these results:
+
+=================  =======================  ==============
+RH length          output pair current      IIP3 (dBm)
+=================  =======================  ==============
+1 um (kept)        1.47 x nominal           -10.00
+0.5 um             about 1.8 x              -9.98
+0.2 um             about 2.2 x              -9.97
+=================  =======================  ==============
+
+The intercept is set before the output pair, by the replica's linear range (I_6 R_DEG / 2, about 100 mV at X) and the loop gain. Both are the same in every setting, so the -5 dBm of the row is out of reach in this setting. The row stays in ``signoff/pending`` with its best figure.

@@ -31,6 +31,8 @@ ikick 0 VBN_ON pwl(0 20u 200n 20u 250n 0)
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 save v(VBN) v(VBN_ON) v(VBP_ON) i(vdda) i(vdda_on) i(v.xloads.vproben) i(v.xloads_on.vproben) i(v.xloads_on.vprobep)
 tran 1n 4u

@@ -38,6 +38,8 @@ xmixer_t VDDA_T VSS TOUTP_M TOUTN_M LOP_G LON_G TIFP_I TIFN_I mixer
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 op
 let i_half = (i(vsensep) + i(vsensen)) / 2

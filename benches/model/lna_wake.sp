@@ -26,6 +26,8 @@ xload IFP IFN if_load
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 save i(vdda) i(vdda_if) v(IFP) v(IFN)
 tran 1n 5u

@@ -23,6 +23,8 @@ xload IFP IFN if_load
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 op
 let if_cm_i = (v(IFP_I) + v(IFN_I)) / 2

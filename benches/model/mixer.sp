@@ -31,6 +31,8 @@ xload IFP IFN if_load
 
 .control
 set wr_singlescale
+* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+set numdgt=16
 set wr_vecnames
 save v(IFP_I) v(IFN_I) v(IFP) v(IFN) i(vdda) i(vdda_if)
 tran 5p 0.6u 0.09u 20p
