@@ -54,7 +54,8 @@ wrdata wake_final.dat idd ifcm
 * start from power-down, enable at t_en
 alterparam en_start=0
 reset
-tran 5p 3.1u 0 20p
+* run 10 ns past the gain window, whose end the last time point can miss by a rounding error
+tran 5p 3.11u 0 20p
 let idd = -i(vdda)
 let ifcm = (v(ifp) + v(ifn))/2
 wrdata wake.dat idd ifcm v(port) v(ifp) v(ifn)

@@ -179,3 +179,8 @@ RH length          output pair current      IIP3 (dBm)
 =================  =======================  ==============
 
 The intercept is set before the output pair, by the replica's linear range (I_6 R_DEG / 2, about 100 mV at X) and the loop gain. Both are the same in every setting, so the -5 dBm of the row is out of reach in this setting. The row stays in ``signoff/pending`` with its best figure.
+
+Wake-up data with a repeated time
+---------------------------------
+
+A sign-off run of commit 247e597 stopped the ``wakeup`` bench at ss_hot with the error "wake.dat:201774: time does not increase". Around a breakpoint of the LO source ngspice took steps of under 1e-16 s, and ``wrdata`` printed the time with the ten digits that signoff's ngspice set-up asks for, so two rows at 2.4 us read the same. The measurement code refuses such a file, as it must refuse garbled data. Every deck that writes data files now sets ``numdgt=16`` before ``wrdata``, which prints each time to full double precision.
