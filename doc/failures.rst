@@ -183,4 +183,4 @@ The intercept is set before the output pair, by the replica's linear range (I_6 
 Wake-up data with a repeated time
 ---------------------------------
 
-A sign-off run of commit 247e597 stopped the ``wakeup`` bench at ss_hot with the error "wake.dat:201774: time does not increase". Around a breakpoint of the LO source ngspice took steps of under 1e-16 s, and ``wrdata`` printed the time with the ten digits that signoff's ngspice set-up asks for, so two rows at 2.4 us read the same. The measurement code refuses such a file, as it must refuse garbled data. Every deck that writes data files now sets ``numdgt=16`` before ``wrdata``, which prints each time to full double precision.
+A sign-off run of commit 247e597 stopped the ``wakeup`` bench at ss_hot with the error "wake.dat:201774: time does not increase". Around a breakpoint of the LO source ngspice took steps of under 1e-16 s, and ``wrdata`` printed the time with the ten digits that signoff's ngspice set-up asks for, so two rows at 2.4 us read the same. The measurement code refuses such a file, as it must refuse garbled data. Every deck that writes data files now sets ``numdgt=16`` before ``wrdata``, which prints each time to full double precision. At full precision the wake-up run's last time point read 3.0999999999999995e-06 s, one rounding error short of the end of the gain window at 3.1 us, which the ten digits had hidden, so that run now stops at 3.11 us.
