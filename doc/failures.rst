@@ -50,7 +50,7 @@ In the sign-off run of commit 0e8cf7c ``iip3`` missed the specification's -12 dB
 
 The second attempt passed and the third undid it, so the row was a trade against the replica pair that the self-test needs, and not out of reach.
 
-The fix is the zero-TC bias, whose unit current at ss_cold is 93 % of its tt value. It holds the output pair at 78 % of its tt current at ss_cold (636 against 818 uA), where the constant-gm bias gave 54 %. On the schematic of commit 109b462 ``iip3`` gives -10.98 dBm at ss_cold and -10.54 dBm at tt. The row stays in ``signoff/pending`` until an extracted run meets it.
+The fix is the zero-TC bias, whose unit current at ss_cold is 93 % of its tt value. It holds the output pair at 78 % of its tt current at ss_cold (636 against 818 uA), where the constant-gm bias gave 54 %. On the schematic of commit 109b462 ``iip3`` gives -10.98 dBm at ss_cold and -10.54 dBm at tt. The ``.ci/run`` on commit 0ec80d7 met the row at every corner with the extracted core, and the sign-off run of commit 400a518 gave -10.38 dBm at ss_cold.
 
 Port resistor hotter than stated in the noise bench
 ---------------------------------------------------
@@ -85,7 +85,7 @@ Input match at a hot crossing with low supply
 
 The crossings run of ``doc/crossings.rst`` (commit 246f086) gave an S11 of -7.12 dB and an LNA noise figure of 5.05 dB with the extracted core at ff, 85 C, 1.62 V with high R and C, against the specification's -9 dB and 5 dB. The input stage's gain A fell to about 9.4 there while high R raised R_F, so the input resistance was near 230 ohm, far from the 100 ohm that the balun expects. A trial with longer input devices and a stronger active loop gave -14.4 dB there on the schematic but raised the ff_hot overshoot to 18.9 %.
 
-The fix is the centred LNA of commit 109b462: the zero-TC bias, input devices at L = 0.18 um and R_DEG of 10 um. In hand runs A is at least 13.0 at every one of the 40 grid points (13.6 at this crossing), the input impedance at this crossing is 178 - j17 ohm on the schematic, and S11 into an ideal 100 ohm source is -10.2 dB at the worst grid point (``doc/lna_design.rst``). Its differential overshoot at ff_hot is 6.2 % on the schematic. The crossings have not been rerun on this circuit, so both misses stay in ``signoff/pending``.
+The fix is the centred LNA of commit 109b462: the zero-TC bias, input devices at L = 0.18 um and R_DEG of 10 um. In hand runs A is at least 13.0 at every one of the 40 grid points (13.6 at this crossing), the input impedance at this crossing is 178 - j17 ohm on the schematic, and S11 into an ideal 100 ohm source is -10.2 dB at the worst grid point (``doc/lna_design.rst``). Its differential overshoot at ff_hot is 6.2 % on the schematic. ``make crossings`` on commit 247e597 gave -10.03 dB of S11 and 4.66 dB of noise figure at this crossing with the extracted core, inside the specification's limits and the aims, but three hot, high-R points at 1.62 V still miss the aims of -10 dB and 4.8 dB (``doc/crossings.rst``), and those stay listed in ``signoff/pending``.
 
 Mixer layout slips
 ------------------
@@ -146,7 +146,7 @@ Noise figure at ss_hot after the LNA was redrawn
 
 The ``.ci/run`` on commit 0ec80d7 gave an LNA noise figure of 5.009 dB at ss_hot with the extracted core, against the specification's 5 dB, while the schematic gave 4.80 dB. Centring the input near 130 ohm had removed the voltage step-up that used to hide the later stages' noise, and the drawn layout's capacitance on the X nodes and pins added about 0.2 dB.
 
-M4 now carries 2.4 bias units instead of 2.2 (W = 4.8 um), which raises the input stage's current by 9 % to 2.34 mA a side at tt (operating point of the extracted core, commit 6a53f23). F - 1 at ss_hot fell from 2.02 to 1.86 on the schematic (4.80 to 4.57 dB), and ``signoff sim signoff/lnc.toml noise --corner ss_hot`` on the extracted core of commit 6a53f23 gave 4.87 dB. The price is supply current. The conversion bench at ff_hot on the same tree drew 9.88 mA with the LO running, under the 10 mA of ``active_current_corners``. A step to 2.6 units was not tried, because it would cross that row at ff_hot.
+M4 now carries 2.4 bias units instead of 2.2 (W = 4.8 um), which raises the input stage's current by 9 % to 2.34 mA a side at tt (operating point of the extracted core, commit 6a53f23). F - 1 at ss_hot fell from 2.02 to 1.86 on the schematic (4.80 to 4.57 dB), and ``signoff sim signoff/lnc.toml noise --corner ss_hot`` on the extracted core of commit 6a53f23 gave 4.87 dB (4.86 dB in the sign-off run of commit 400a518). The price is supply current. The conversion bench at ff_hot on the same tree drew 9.88 mA with the LO running, under the 10 mA of ``active_current_corners``. A step to 2.6 units was not tried, because it would cross that row at ff_hot.
 
 Low-power setting
 -----------------
@@ -158,7 +158,7 @@ R_L length  output pair share  VDDA (mA)   gain (dB)    NF (dB)      run
 ==========  =================  ==========  ===========  ===========  ====================
 3 um        28 %               6.35        13.51        6.20         ``.ci/run``, 0ec80d7
 2 um        32 %               6.90        14.88        5.55         ``signoff sim``, 6a53f23
-0.7 um      45 %               7.11        XXGAIN07     4.77         ``signoff sim``, 247e597
+0.7 um      45 %               7.11        17.58        4.77         ``signoff run``, 400a518
 ==========  =================  ==========  ===========  ===========  ====================
 
 The noise figure is set by the mixer's load resistors behind the output pair's transconductance, whose noise share grows as the inverse square of g_m5. At 28 % of the nominal current each load's share was 0.62 of the port's, against 0.04 in the nominal setting. On the schematic, L = 1.5 um gave 5.01 dB and L = 1.2 um 4.80 dB. R_L = 0.7 um was kept.

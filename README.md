@@ -40,19 +40,16 @@ Build everything and run the conversion bench at the typical corner:
 
     make main
 
-The build writes the leaf netlists, the bench decks of the other settings, the sequencer for d_cosim, both layouts and their merged extractions, and then runs `signoff sim signoff/lnc.toml conversion --corner tt` with the LNA and the mixer extracted. In a fresh clone of commit f25384f, the last commit before the zero-TC bias, `time make main` took 5 min 4 s (4 min 57 s of CPU), nearly all of it in ngspice, and ended with these lines:
+The build writes the leaf netlists, the bench decks of the other settings, the sequencer for d_cosim, both layouts and their merged extractions, and then runs `signoff sim signoff/lnc.toml conversion --corner tt` with the LNA and the mixer extracted. In a fresh clone of commit 400a518, `time make main` took 3 min 3 s (2 min 41 s of CPU), nearly all of it in ngspice, while a sign-off run shared the machine. It ended with these lines:
 
     signoff sim signoff/lnc.toml conversion --corner tt
-    conversion tt: idd_a=-0.0070245, ifp_i=1.4036, ifn_i=1.4029, ifp_o=0.75931, ifn_o=0.75874, idd_ma=7.0245, if_cm_v=1.4032, sink_vds_v=0.75903, cg_db=25.892, port_mv=2.3878, if_mv=47.053, cg_emf_db=23.457
-    row conversion_gain, met on the schematic: 25.8918 dB (at least 14) at tt
-    row active_current, met on the schematic: 7.02452 mA (at most 10) at tt
+    conversion tt: idd_a=-0.0080847, ifp_i=1.3674, ifn_i=1.3667, ifp_o=0.72718, ifn_o=0.7266, vdda_v=1.8, idd_ma=8.0847, if_cm_v=1.3671, sink_vds_v=0.72689, load_drop_v=0.43292, cg_db=25.694, port_mv=2.6881, if_mv=51.781, cg_emf_db=24.288
+    row conversion_gain, met on the schematic: 25.6943 dB (at least 14) at tt
+    row active_current, met on the schematic: 8.084723 mA (at most 10) at tt
+    row active_current_corners, met on the schematic: 8.084723 mA (at most 10) at tt
     Not a sign-off. Schematic of bias, lo_buffer, if_buffer, comparator; runs in build/signoff/lnc.sim.conversion/spec
 
 The last line names the cells that came from their schematics, so the LNA and the mixer were extracted.
-
-On commit c4c8817 the same command stops at the LNA's extraction with the line below, because the committed LNA layout is still drawn for the circuit before this revision and has neither the setting switches nor the ports SEL_B and SEL_C that the schematic of commit 109b462 added. It stopped there after 9 s.
-
-    FAIL  lna: the layout does not match the schematic: the port SEL_B has no label on a drawn shape of the top cell; the port SEL_C has no label on a drawn shape of the top cell
 
 Run the measurement tests and the whole sign-off, as CI does:
 
@@ -69,11 +66,12 @@ These targets run outside CI:
 | `make plots` | the datasheet's curves from the benches at tt and the model records, into `doc/images/` | matplotlib, not installed on this machine |
 | `make images` | the layout pictures | KLayout |
 | `make schematics` | the lna and mixer schematic pictures | xvfb-run, not installed on this machine, and ImageMagick |
-| `make crossings` | each block's shortest bench at nine crossings of process, supply, temperature and R and C that the locked corners leave out, into `doc/crossings.rst` | |
+| `make crossings` | the benches at 46 points of process, supply, temperature and R and C outside the locked corners, with the aims for S11, noise figure and cold IIP3, into `doc/crossings.rst` (14 minutes on commit 247e597) | |
+| `make density` | the current density of every DC branch of the drawn blocks at ff_hot, into `doc/current_density.rst` | KLayout's Python module |
 
 ## Bias and bias-current setting
 
-The bias holds a 16.6 kohm poly resistor at the gate voltage of a low-threshold NMOS diode near its zero-temperature-coefficient point (0.778 V) through an error amplifier. Its unit current of about 47 uA therefore follows the resistor to first order and hardly moves with temperature or supply. The start-up bench on the schematic of commit 109b462 gave 48.7 uA at tt, 45.3 uA at ss_cold, 41.5 uA at ss_hot and 54.6 uA at ff_hot. The start-up injects into the error amplifier's output while EN is high and no core current flows, and the planted dead-bias fault moves that device's drain to VBP.
+The bias holds a 16.6 kohm poly resistor at the gate voltage of a low-threshold NMOS diode near its zero-temperature-coefficient point (0.778 V) through an error amplifier. Its unit current of about 47 uA therefore follows the resistor to first order and hardly moves with temperature or supply. The start-up bench of run C (see Results) gave 48.7 uA at tt, 45.3 uA at ss_cold, 41.5 uA at ss_hot and 54.6 uA at ff_hot. The start-up injects into the error amplifier's output while EN is high and no core current flows, and the planted dead-bias fault moves that device's drain to VBP.
 
 The specification names a beta-multiplier bias. The converter no longer uses one, because its current went as 1 / (mu R^2), 60 % of its typical value at ss_cold and 163 % at ff_hot, which made the LNA's input impedance grow about as R squared and starved the output pair at ss_cold (R4.1 to R4.3 in `doc/design_review.rst`). The LNA's hand analysis is in `doc/lna_design.rst`.
 
@@ -82,99 +80,83 @@ ISET1 and ISET0 select the bias-current setting. They are CMOS inputs on VDDA, l
 | ISET1 | ISET0 | setting | SEL_B | SEL_C | output pair |
 |---|---|---|---|---|---|
 | 0 | 1 | nominal, the default | 1 | 0 | MSB bypasses RL |
-| 0 | 0 | low power | 0 | 0 | RL in series with RS, 28 % of the nominal current |
+| 0 | 0 | low power | 0 | 0 | RL in series with RS, 45 % of the nominal current |
 | 1 | 0 | high linearity | 1 | 1 | MSC adds RH in parallel with RS, 1.47 times the nominal current |
 | 1 | 1 | high linearity, as 1 0 | 1 | 1 | as 1 0 |
 
 The input stage, the mixer loads and the LO drive are the same in every setting. The LO drive is not cut in low power, because most of the LO buffer's current charges the switch gates, which a weaker driver does not reduce (`doc/lna_design.rst`, section Settings). The setting is static. The sequencer never changes it, and the self-test runs in the nominal setting.
 
-The locked rows judge the nominal setting only. The other settings have their own rows in `signoff/lnc.toml`, each judged at tt and at the corner that bounds it, and a change of setting while enabled is judged by `setting_change` and `setting_change_cmp_edges`. None of these rows has run in a sign-off run yet, so no figure of the other settings is given here.
+The locked rows judge the nominal setting only. The other settings have their own rows in `signoff/lnc.toml`, each judged at tt and at the corner that bounds it, and a change of setting while enabled is judged by `setting_change` and `setting_change_cmp_edges`. The figures below come from run C (see Results).
+
+| row | limit | figure | corner | status |
+|---|---|---|---|---|
+| `active_current_low_power` (mA) | <= 5.22 | 7.11 | tt | missed, listed in `signoff/pending` |
+| `conversion_gain_low_power` (dB) | >= 14 | 18.24 / 17.58 | tt / ff_hot | met |
+| `s11_low_power` (dB) | <= -9 | -15.63 / -13.32 | tt / ss_cold | met |
+| `nf_low_power` (dB) | <= 5 | 4.77, and 6.33 at ss_hot (printed only) | tt | met at tt |
+| `lna_stability_dm_low_power`, `_cm_` (%) | <= 20 | 3.4, 2.5 | ff_hot | met |
+| `iip3_high_linearity` (dBm) | >= -5 | -9.18, and no figure at ss_cold (IM3 slope 3.52) | tt | missed, listed |
+| `active_current_high_linearity` (mA) | <= 10 | 8.90 | tt | met |
+| `conversion_gain_high_linearity` (dB) | >= 14 | 29.21 | ss_hot | met |
+| `load_drop_high_linearity` (V) | <= 0.70 | 0.55 | ss_hot | met |
+| `lna_stability_dm_high_linearity`, `_cm_` (%) | <= 20 | 8.8, 5.8 | ff_hot | met |
+| `powerdown_current_high_linearity` (uA) | <= 1 | 0.19 | ff_hot | met |
+| `setting_change` (ns) | <= 2000 | 51.6 / 53.2 / 52.8 / 50.6 | tt / ss_cold / ss_hot / ff_hot | met |
+| `setting_change_cmp_edges` | 0 | 0 | every corner | met |
+
+The low-power current row cannot be met while the input stage keeps its current, which draws 4.7 mA of the 8.08 mA nominal at tt. The high-linearity intercept is set by the replica and the loop gain, which no setting changes. `doc/failures.rst` records the attempts on both. The setting-change bench runs with the switches parked. With the LO running (`setting_change_lo`, `signoff sim signoff/lnc.toml setting_change_lo --corner tt` on commit 400a518, extracted core) the change settled in 51.56 ns at tt, against 51.60 ns parked in run C, and CMP did not move.
 
 ## Results
 
 The corners are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high R and C), ss_hot (1.62 V, 85 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C). Conversion gain is 20 log10 of the 4 MHz differential IF amplitude over the 919 MHz amplitude at the balun's 50 ohm port node, over exactly 1 us. Where the input is not matched, the port node carries less than half the source EMF, so the conversion bench also prints the gain referred to EMF/2 (`cg_emf_db`), which is what a 50 ohm cascade would see.
 
-### Schematic of commit 109b462
+### Run C, commit 400a518
 
-The circuit of this revision has so far been run on its schematic only, with every block from its schematic and estimated wire loads, in the nominal setting. The runs used `signoff sim signoff/lnc.toml BENCH --corner CORNER --schematic --samples 0` on commit 109b462. The bias start-up device changed in commit a48ad1a, which moves only the start-up time. A blank cell is a corner at which the bench was not run, and the wakeup, balun, logic and flow benches were not among these runs.
-
-| figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|---|
-| conversion gain, 919 MHz RF, 915 MHz LO (dB) | conversion | >= 14 | 25.78 | 26.13 | 25.92 | 24.75 |
-| worst S11, 0.8 to 1.0 GHz (dB) | sparam | <= -9 | -18.02 | -14.83 | -11.02 | -23.63 |
-| LNA noise figure at 915 MHz (dB) | noise | <= 5 | 3.60 | 3.09 | 4.76 | 3.95 |
-| LNA IIP3, 905 and 925 MHz (dBm) | iip3 | >= -12 | -10.54 | -10.98 | | |
-| VDDA current, LO running (mA) | idd | <= 10 | 7.07 | 5.76 | 5.80 | 8.80 |
-| IF common mode (V) | conversion | | 1.399 | 1.277 | 1.269 | 1.536 |
-| follower sink drain voltage (V) | conversion | | 0.757 | 0.561 | 0.613 | 0.958 |
-| powered-down VDDA current (uA) | powerdown | <= 1 at ff_hot | | | | 0.116 |
-| differential step overshoot (%) | stability | <= 20 | 4.1 | 2.8 | 2.3 | 6.2 |
-| common-mode step overshoot (%) | stability | <= 20 | 3.8 | 3.2 | 2.9 | 4.2 |
-| bias start-up to 1 % (ns) | startup | <= 1000 | 157 | 309 | 293 | 98 |
-| comparator threshold V_TH (mV) | comparator | 80 to 240 | 172.6 | 159.7 | 194.6 | 186.0 |
-| self-test verdict | selftest | 1 | 1 | | | |
-| parked IF peak, state A and state B (mV) | selftest | | 496 and 496 | | | |
-| model minus transistors, conversion gain (dB) | model | <= 1 | 0.09 | | | |
-| enable to model gain within 1 dB of final (ns) | model | <= 2000 | 1656 | | | |
-
-The VDDA current limit of 10 mA is the specification's at tt and a project row (`active_current_corners`) at the other corners. Centring the LNA's input impedance (130 + j3 ohm differential at tt, against 169 - j25 ohm on the schematic before) improves S11 at every corner. The IIP3 at ss_cold rises from -12.67 to -10.98 dBm on the schematic, while at tt it falls from -7.05 to -10.54 dBm, because the replica's shorter degeneration narrows its linear range. The stretch IIP3 of -5 dBm is therefore met at neither of the two corners run. The load drop across the mixer loads at tt (VDDA less the IF common mode) is 1.80 - 1.399 = 0.40 V. At tt V_TH is 0.35 of the parked peak rather than near half of it. The selftest bench ran at tt only, so the self-test margins below have not been recomputed for this circuit.
-
-### Last sign-off run, commit 0e8cf7c
-
-The tables below come from the sign-off run inside `.ci/run` in a clean clone of commit 0e8cf7c with an empty HOME (run B), on the circuit before this revision, with the constant-gm bias and the input devices at L = 0.15 um. Run B's transistor figures equal those of the earlier run on commit 246f086 to the last printed digit. It ended SIGNOFF PASS for `lna` and `mixer`, and SIGNOFF FAIL for `lnc` on one error: the dead-bias model fault stopped the model bench at ss_cold, which has since been repaired (`doc/failures.rst`), and no row's figure depends on it. In that run every bench simulated the LNA and the mixer from their extracted layouts (Magic, capacitance only, with each transistor's fingers joined) and the other four blocks from their schematics with estimated wire loads.
+The tables below come from `signoff run signoff/lnc.toml` on commit 400a518 (run C), 14 min 11 s on eight cores with nothing else running for most of it, and from `signoff run` of `signoff/lna.toml` and `signoff/mixer.toml` on the same tree. lnc ended SIGNOFF OPEN with spec 42 of 44 and faults 4 of 4, and both failed rows are listed in `signoff/pending`. lna and mixer ended SIGNOFF PASS. Every bench simulated the LNA and the mixer from their extracted layouts (Magic, capacitance only, fingers joined) and the other four blocks from their schematics with estimated wire loads.
 
 | figure | bench | limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| conversion gain, 919 MHz RF, 915 MHz LO (dB) | conversion | >= 14 | 25.89 | 26.32 | 26.84 | 24.69 |
-| conversion gain referred to EMF/2 (dB) | conversion | | 23.46 | 22.68 | 23.54 | 22.36 |
-| conversion gain 2 to 3 us after enable (dB) | wakeup | >= 14 | 25.89 | 26.32 | 26.84 | 24.69 |
-| worst S11, 0.8 to 1.0 GHz (dB) | sparam | <= -9 | -11.41 | -9.06 | -9.63 | -10.36 |
-| LNA noise figure at 915 MHz (dB) | noise | <= 5 | 3.74 | 3.58 | 4.66 | 4.10 |
-| converter DSB noise figure, estimate from .noise (dB) | noise | | 5.06 | 4.84 | 5.87 | 5.61 |
-| LNA IIP3, 905 and 925 MHz (dBm) | iip3 | >= -12 | -7.01 | -12.46 | -8.68 | -2.69 |
-| wake-up to 1 % of final current and IF common mode (ns) | wakeup | <= 2000 | 1282 | 1696 | 1644 | 894 |
-| active VDDA current (mA) | conversion | <= 10 at tt | 7.02 | | | |
-| powered-down VDDA current (uA) | powerdown | <= 1 at ff_hot | | | | 0.020 |
+| conversion gain, 919 MHz RF, 915 MHz LO (dB) | conversion | >= 14 | 25.69 | 25.89 | 25.59 | 24.79 |
+| conversion gain referred to EMF/2 (dB) | conversion | | 24.29 | 24.09 | 22.65 | 23.87 |
+| conversion gain 2 to 3 us after enable (dB) | wakeup | >= 14 | 25.69 | 25.89 | 25.59 | 24.79 |
+| worst S11, 0.8 to 1.0 GHz (dB) | sparam | <= -9 | -15.30 | -13.10 | -9.76 | -18.45 |
+| LNA noise figure at 915 MHz (dB) | noise | <= 5 | 3.65 | 3.14 | 4.86 | 4.01 |
+| converter DSB noise figure, estimate from .noise (dB) | noise | | 4.77 | 4.20 | 6.14 | 5.28 |
+| LNA IIP3, 905 and 925 MHz (dBm) | iip3 | >= -12 | -9.77 | -10.38 | -10.00 | -8.90 |
+| wake-up to 1 % of final current and IF common mode (ns) | wakeup | <= 2000 | 671 | 891 | 925 | 513 |
+| VDDA current, LO running (mA) | conversion | <= 10 | 8.08 | 6.62 | 6.59 | 9.90 |
+| IF common mode (V) | conversion | | 1.367 | 1.249 | 1.239 | 1.502 |
+| follower sink drain voltage (V) | conversion | | 0.727 | 0.535 | 0.585 | 0.926 |
+| load drop, VDDA less the mixer's IF nodes (V) | conversion | | 0.43 | 0.37 | 0.38 | 0.48 |
+| powered-down VDDA current (uA) | powerdown | <= 1 at ff_hot | | | | 0.114 |
 | self-test verdict | selftest | 1 | 1 | 1 | 1 | 1 |
 | self-test verdict, 16 mismatch samples | selftest | 1 in each | 1 in all 16 | | | |
-| differential step overshoot (%) | stability | <= 20 | 3.9 | 2.1 | 2.6 | 7.3 |
-| common-mode step overshoot (%) | stability | <= 20 | 3.5 | 2.4 | 3.1 | 4.7 |
-| bias start-up to 1 % (ns) | startup | <= 1000 | 41 | 62 | 56 | 31 |
-| mixer drawn alone: conversion gain (dB) | conversion (`mixer.toml`) | >= 14 | 26.16 | 26.53 | 27.12 | 25.04 |
-| model conversion gain (dB) | model | | 26.03 | 26.41 | 26.97 | 24.92 |
-| model minus transistors, conversion gain (dB) | model | <= 1 | 0.14 | 0.09 | 0.13 | 0.22 |
-| enable to model gain within 1 dB of final (ns) | model | <= 2000 | 1018 | 1450 | 1326 | 646 |
+| differential step overshoot (%) | stability | <= 20, and 15 in the project's margin row | 4.0 | 2.6 | 2.1 | 6.3 |
+| common-mode step overshoot (%) | stability | <= 20, and 15 | 3.8 | 3.0 | 2.8 | 4.4 |
+| bias start-up to 1 % (ns) | startup | <= 1000 | 157 | 309 | 293 | 98 |
+| bias unit current (uA) | startup | | 48.7 | 45.3 | 41.5 | 54.6 |
+| comparator threshold V_TH (mV) | comparator | 80 to 240 | 172.6 | 159.7 | 194.6 | 186.0 |
+| model conversion gain (dB) | model | | 25.86 | 26.03 | 25.73 | 25.01 |
+| model minus transistors, conversion gain (dB) | model | <= 1 | 0.17 | 0.14 | 0.14 | 0.23 |
+| enable to model gain within 1 dB of final (ns) | model | <= 2000 | 511 | 708 | 700 | 368 |
 | sequencer bench failures | logic | 0 | 0 | | | |
 | unknown outputs after reset | logic | 0 | 0 | | | |
 | route violations, setup and hold slack slow / fast (ns) | flow | 0, >= 0 | 0, 29.91 / 0.684 slow, 31.27 / 0.210 fast | | | |
 
-In run B the IIP3 at ss_cold missed the specification's -12 dBm. It stays in `signoff/pending` until an extracted run meets it, and `doc/failures.rst` records the attempts and the fix. The stretch IIP3 of -5 dBm was met only at ff_hot. At one crossing outside the locked corners (ff, 85 C, 1.62 V, high R and C) S11 and the LNA noise figure missed their limits in the crossings run of `doc/crossings.rst`, and both are listed in `signoff/pending` with their cause. The datasheet is `doc/datasheet.rst`.
-
-#### Schematic against extracted
-
-The rows that the specification judges both on transistors and on the extracted core were also run on the schematic of the same commit, with `signoff sim signoff/lnc.toml BENCH --corner CORNER --schematic`. Each cell gives schematic / extracted.
-
-| figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| conversion gain (dB) | 26.19 / 25.89 | 26.57 / 26.32 | 27.16 / 26.84 | 25.06 / 24.69 |
-| worst S11 (dB) | -12.19 / -11.41 | -10.29 / -9.06 | -10.69 / -9.63 | -10.60 / -10.36 |
-| LNA noise figure (dB) | 3.64 / 3.74 | 3.43 / 3.58 | 4.51 / 4.66 | 4.03 / 4.10 |
-| LNA IIP3 (dBm) | -7.05 / -7.01 | -12.67 / -12.46 | -9.00 / -8.68 | -2.86 / -2.69 |
-
-Extraction costs S11 most. The drawn input stage adds about 60 fF to each of its X nodes, and in trials on the extracted netlist each femtofarad between the two sides there cost about 0.04 dB of S11 at ss_cold, where the worst S11 was then only 0.06 dB inside the limit.
+The VDDA current limit of 10 mA is the specification's at tt and a project row (`active_current_corners`) at the other corners, where ff_hot draws 9.90 mA. Every locked row is met at every corner with the drawn core extracted. The stretch IIP3 of -5 dBm is met at no corner, because the replica's linear range and the loop gain set the intercept (`doc/lna_design.rst`). The noise figure at ss_hot is 4.86 dB extracted against 4.57 dB on the schematic (`signoff sim ... noise --corner ss_hot --schematic` on commit 6a53f23), the largest cost of the layout among the rows. `make crossings` on commit 247e597 (`doc/crossings.rst`) ran the grid of 46 points. Its misses against the aims are listed in `signoff/pending`: S11 at 85 C, 1.62 V, high R (worst -9.55 dB at sf, aim -10), the noise figure at the same points (worst 4.86 dB, aim 4.8), 10.16 mA at ff, -40 C, 1.98 V, low R, and no IIP3 figure at the cold, low-R points, where the IM3 slope leaves the bench's range. The mixed-supply self-test and powered-down runs passed. The datasheet is `doc/datasheet.rst`.
 
 #### Self-test threshold
 
-The comparator's threshold is set by a 1 to 20 mirror under its input pair, and in run B it sat near half the parked IF amplitude. The table takes V_TH from the `comparator` bench and the parked peaks from the `selftest` bench of run B. The margins use three sigma of threshold and parked offset together from the 16 mismatch samples at tt: V_TH had a sigma of 3.2 mV, and the parked offset 8.3 mV in state A and 4.9 mV in state B, so three sigma together is 27 mV. The worst parked offset over the samples was 19.2 mV. Every margin is to be at least 20 mV for a good part and 40 mV for a silent chain.
+The comparator's threshold is set by a 1 to 20 mirror under its input pair. The table takes V_TH from the `comparator` bench and the parked peaks from the `selftest` bench of run C. The margins use three sigma of threshold and parked offset together from the 16 mismatch samples at tt: V_TH had a sigma of 3.4 mV, and the parked offset 7.6 mV in state A and 6.0 mV in state B, so three sigma together is 25 mV. The worst parked offset over the samples was 12.4 mV. Every margin is to be at least 20 mV for a good part and 40 mV for a silent chain.
 
 | corner | V_TH (mV) | parked peak, state A (mV) | parked peak, state B (mV) | V_TH over the smaller peak | peak - V_TH - 3 sigma (mV) | V_TH - 3 sigma (mV) |
 |---|---|---|---|---|---|---|
-| tt | 173 | 369 | 368 | 0.47 | 169 | 146 |
-| ss_cold | 160 | 408 | 400 | 0.40 | 213 | 133 |
-| ss_hot | 194 | 422 | 422 | 0.46 | 201 | 168 |
-| ff_hot | 188 | 302 | 302 | 0.62 | 87 | 162 |
+| tt | 173 | 463 | 463 | 0.37 | 265 | 148 |
+| ss_cold | 160 | 450 | 447 | 0.36 | 262 | 135 |
+| ss_hot | 195 | 413 | 410 | 0.47 | 191 | 170 |
+| ff_hot | 186 | 426 | 426 | 0.44 | 215 | 161 |
 
-The pair runs near weak inversion, so V_TH grows with temperature like a PTAT voltage, while the parked IF is lowest at ff_hot. The ratio is therefore above half at ff_hot and below it at ss_cold. The project's rows `comparator_threshold`, `comparator_threshold_mismatch` and `selftest_offset` in `signoff/lnc.toml` hold these figures in CI.
+The pair runs near weak inversion, so V_TH grows with temperature like a PTAT voltage. With the centred LNA the parked peak rose at every corner against the circuit before it (369 mV at tt), because the raised input-stage current and loop gain raise the parked transconductance. V_TH therefore sits at 0.36 to 0.47 of the parked peak rather than near half. Every margin holds, so the threshold was not retargeted. The project's rows `comparator_threshold`, `comparator_threshold_mismatch` and `selftest_offset` in `signoff/lnc.toml` hold these figures in CI.
 
 ### Noise estimate
 
@@ -217,16 +199,16 @@ The sequencer (`rtl/sequencer.sv`) parks the mixer in state A after START, disca
 
 ## Drawn blocks
 
-Both cells are drawn by short Magic Tcl scripts in `layout/` with the kit's device generators, and in run B they passed Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/lna.toml` and `signoff/mixer.toml`. The committed LNA layout is still that of run B (input devices at L = 0.15 um) and has no setting switches, so on commit c4c8817 signoff refuses its extraction. Every port is labelled on metal in the top cell. Magic's extraction gives one instance per finger, which made a conversion run six times longer, so `make extracted` joins each transistor's fingers (`tools/merge_fingers.py`) and every bench simulates that netlist. It keeps every extracted capacitor except, in the LNA, Magic's count of metal 4 over metal 3 inside each MIM, which the MIM model already holds (`--remove-mim-overlap`, set by the Makefile variable `MIM_OVERLAP_lna`). The mixer keeps that count, because signoff refuses the corrected mixer netlist, which holds 139.1 fF of wiring, under half of the 522.5 fF that Magic finds. Sign-off holds the merged netlist to the schematic.
+Both cells are drawn by short Magic Tcl scripts in `layout/` with the kit's device generators, and signoff checks them with Magic's and KLayout's DRC and netgen's LVS in `signoff run signoff/lna.toml` and `signoff/mixer.toml`. Every port is labelled on metal in the top cell. Magic's extraction gives one instance per finger, which made a conversion run six times longer, so `make extracted` joins each transistor's fingers (`tools/merge_fingers.py`) and every bench simulates that netlist. It keeps every extracted capacitor except, in the LNA, Magic's count of metal 4 over metal 3 inside each MIM, which the MIM model already holds (`--remove-mim-overlap`, set by the Makefile variable `MIM_OVERLAP_lna`, 134 fF a MIM). The mixer keeps that count (128 fF in each of its three MIMs), because signoff refuses the corrected mixer netlist, which holds 139.1 fF of wiring, under half of the 522.5 fF that Magic finds. Sign-off holds the merged netlist to the schematic.
 
 | cell | size (um) | wiring capacitance (fF) |
 |---|---|---|
-| lna | 85.7 x 152.6 | 639 |
-| mixer | 132.5 x 70.1 | 522 |
+| lna | 102.1 x 180.3 | 903, MIM overlap removed |
+| mixer | 132.5 x 70.1 | 522, MIM overlap counted |
 
-The sizes and wiring figures are those of the layouts in run B, with Magic's MIM overlap counted.
+The sizes are the bounding boxes of `build/layout/*.gds` and the wiring figures the sums that `tools/merge_fingers.py --wiring` prints for the merged netlists, both on commit 400a518.
 
-The LNA's input NMOS and PMOS pairs are single interdigitated rows of two-finger units in ABBA order with a dummy at each end, inside a substrate ring and an n-well ring. The output pair and the replica pair are cross-coupled quads with dummy islands at the row ends, and the feedback, degeneration and RDEG resistors sit in arrays with a dummy on each side. The two halves are mirrored about the centre line, which leaves INP and INN at 143 and 142 fF and XP and XN at 62 and 61 fF of wiring. The mixer's four switches are two rows of six two-finger units, ABABAB over its mirror, so all four share one centroid, with VSS dummies at the row ends and a substrate ring around the quad. The loads sit side by side between dummies, and the three filter capacitors in one row with C3 between C1 and C2.
+The LNA's input NMOS and PMOS pairs are single interdigitated rows with a dummy at each end, inside a substrate ring and an n-well ring. Each finger's diffusion is contacted along its length, and each input gate at both ends. The output pair and the replica pair are cross-coupled quads with dummy islands at the row ends, the feedback, degeneration and setting resistors sit in arrays with a dummy on each side, and the setting switches sit on the bottom VSS track. Every change of layer that carries DC has a cut array, and `doc/current_density.rst` holds every DC branch above 0.3 mA to the technology LEF's densities at ff_hot (worst ratio 0.89, the mixer's INP via1). The two halves are mirrored about the centre line, which leaves INP and INN at 88 and 85 fF and XP and XN at 120 and 119 fF of wiring. The mixer's four switches are two rows of six two-finger units, ABABAB over its mirror, so all four share one centroid, with VSS dummies at the row ends and a substrate ring around the quad. The loads sit side by side between dummies, and the three filter capacitors in one row with C3 between C1 and C2.
 
 ![LNA layout](doc/images/lna_layout.png)
 
@@ -254,21 +236,25 @@ The pictures are made by `make images` (`tools/layout_png.py`, KLayout) from the
 
 ## CPU time
 
-The whole `.ci/run` of the results above (run B) took 29 min 35 s on eight cores, with the three configurations side by side and other simulations sharing the machine for part of it (lnc's spec check 1297 s, its four faults 456 s). The model bench then ran the conversion deck unchanged after its block runs, 350 s a corner and again under the dead-bias fault, so it now starts a shortened copy of that deck beside its block runs, which takes about 2 minutes a corner in all. With that change the `.ci/run` on commit 997eb20 passed in 28 min 30 s on an otherwise idle machine (lnc's spec check 1326 s, its faults 356 s). The bench now also skips the whole converter when the bias never starts, which shortens the dead-bias model fault (`doc/failures.rst`). Wall time of each bench's ngspice run at tt (powerdown at ff_hot) in the earlier run on commit 246f086 unless the row says otherwise, with eight runs sharing eight cores, so each is close to its CPU time:
+Run C (`signoff run signoff/lnc.toml` on commit 400a518) took 14 min 11 s on eight cores, with 96 min of CPU: its spec check 740 s and its four faults 109 s. `tests/run` takes about 16 s, and `signoff/lna.toml` and `signoff/mixer.toml` under a minute each beside it, so a whole `.ci/run` takes about 16 minutes on an idle eight-core machine. The table gives each bench's ngspice time in run C, from the run folder's first and last file, with up to eight runs sharing eight cores, so each is close to its CPU time.
 
-| bench | seconds |
-|---|---|
-| wakeup (two transients) | 889 |
-| conversion | 325 |
-| iip3 (two transients) | 143 |
-| selftest | 74 |
-| stability | 31 |
-| comparator | 11 |
-| sparam, noise, startup, powerdown | under 5 each |
-| conversion in `mixer.toml` | 357 |
-| model, from `signoff sim signoff/lnc.toml model --corner tt` alone, block runs beside the shortened whole converter | 125 |
-| flow, in run B, two threads | 161 |
-| logic, in run B | 65 |
+| bench | runs | seconds in all | seconds at tt |
+|---|---|---|---|
+| wakeup (two transients) | 4 | 2010 | 520 |
+| selftest, 4 corners and 16 mismatch samples | 20 | 871 | 43 |
+| conversion | 4 | 651 | 171 |
+| iip3 (two transients) | 4 | 383 | 95 |
+| conversion_low_power | 2 | 313 | 158 |
+| iip3_high_linearity | 2 | 175 | 87 |
+| comparator, 4 corners and 16 samples | 20 | 147 | 7 |
+| conversion_high_linearity, ss_hot | 1 | 130 | |
+| stability | 4 | 78 | 19 |
+| idd_high_linearity, idd_low_power | 2 | 78 | 41 and 37 |
+| setting_change, switches parked | 4 | 33 | 8 |
+| stability_low_power, stability_high_linearity, ff_hot | 2 | 41 | |
+| startup, noise, sparam and the other setting copies | 20 | under 25 | |
+
+The benches of the two other settings add 774 s of CPU, a sixth of the spec check's, because each setting runs at tt and at its bounding corner only, its current comes from a 300 ns `idd` run, and the setting change runs with the switches parked. The comparison run with the LO running (`setting_change_lo`) is not in CI.
 
 The long transients use a maximum time step of 20 ps (conversion, wakeup) and 4 ps (iip3). The comparison below ran each deck at tt on the schematic with its old step (5 ps, 5 ps and 2 ps) and with the new one, both on commit b245d3c's circuits in one session, with `signoff sim signoff/lnc.toml BENCH --corner tt`. No figure moved by more than 0.004 dB or 0.05 %. The times are from a shared machine and show the ratio only.
 
