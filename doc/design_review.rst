@@ -201,48 +201,48 @@ The built converter of commit f013c84 was read as netlists, operating points, la
      - serious
      - The zero-TC bias makes the replica's g_m follow 1/R, so both terms of the input conductance go as A / R and the impedance depends on R to first order. Input devices at L = 0.18 um raise A to 16.3 at tt, and R_DEG of 10 um (2.58 kohm) centres the differential input impedance at 130 + j3 ohm at tt. In hand runs A is at least 13.0 at every grid point (``doc/lna_design.rst``).
      - ``sparam`` at every corner, ``make crossings``
-     - Schematic, commit 109b462, worst S11 of -18.02 / -14.83 / -11.02 / -23.63 dB at tt / ss_cold / ss_hot / ff_hot. The grid and the extracted core have not been run on this circuit.
+     - Run C, the sign-off run of ``signoff/lnc.toml`` on commit 400a518 with the LNA and the mixer extracted (README, Results), gave a worst S11 of -15.30 / -13.10 / -9.76 / -18.45 dB at tt / ss_cold / ss_hot / ff_hot. ``make crossings`` on commit 247e597 met the -9 dB limit at all 40 points where ``sparam`` ran, and missed the aim of -10 dB at tt, ss and sf at 85 C, 1.62 V, high R and C (-9.97, -9.76 and -9.55 dB), which are listed in ``signoff/pending``. The crossings run does not print A, so the bound of 13.0 rests on the design note's hand runs of commit 109b462.
    * - R4.2
      - IIP3 under -12 dBm at ss, sf and fs at -40 C, 1.62 V, high R (-12.46, -12.54 and -12.13 dBm), because the output pair's current followed the bias down to 0.45 mA. The recorded attempts show a trade and not a row out of reach (``doc/failures.rst``).
      - serious
      - The zero-TC bias holds the output pair at 78 % of its tt current at ss_cold (636 against 818 uA), 2 points under the aim of 80 %. The intercept at ss_cold is now set more by the replica's linear range and the loop gain than by the output pair.
      - ``iip3`` at every corner, cold grid points in ``make crossings``
-     - Schematic, commit 109b462, IIP3 of -10.54 dBm at tt and -10.98 dBm at ss_cold. The cold grid points and the extracted core have not been run on this circuit.
+     - Partly. Run C gave an IIP3 of -9.77 / -10.38 / -10.00 / -8.90 dBm at tt / ss_cold / ss_hot / ff_hot against -12 dBm. In ``make crossings`` on commit 247e597 the high-R points at -40 C and 1.62 V gave -10.38 to -10.90 dBm, which also meet the aim of -11 dBm. The row is open at the low-R points of every process and at fs with high R, one of the three points that failed, because the bench gives no figure there. The IM3 slope of 3.52 to 3.80 leaves the bench's range of 2.5 to 3.5, and these points are listed in ``signoff/pending``.
    * - R4.3
      - The VDDA current with the LO running spread from 4.0 mA (ss_cold) to 11.5 mA (ff_hot).
      - minor
      - The zero-TC bias's unit current runs from 85 % (ss_hot) to 112 % (ff_hot) of its tt value, where the beta multiplier ran from 60 % to 163 %. The project row ``active_current_corners`` holds the current to 10 mA at every locked corner.
      - ``conversion`` at every corner
-     - Schematic, commit 109b462, 7.07 / 5.76 / 5.80 / 8.80 mA at tt / ss_cold / ss_hot / ff_hot.
+     - Run C, 8.08 / 6.62 / 6.59 / 9.90 mA at tt / ss_cold / ss_hot / ff_hot, with the input stage at 2.4 bias units (B2). ``make crossings`` on commit 247e597 gave 10.16 mA at ff, -40 C, 1.98 V, low R and C, outside the locked corners, and that point is listed in ``signoff/pending``.
    * - R4.4
      - The drawn LNA breaks the technology LEF's current densities. Each NMOS drain tap is one via2 cut carrying 2.0 mA at tt and 2.9 mA at ff_hot against 0.48 mA, the PMOS taps have two cuts and each output-quad tap one (0.58 mA at ff_hot), and three of four metal-2 drain tracks carry more than 2.8 mA/um at ff_hot.
      - serious
      - Cut arrays at every change of layer that carries DC and wider tracks in the redrawn LNA, with a current-density record of every DC branch.
      - the current-density record ``doc/current_density.rst``, regenerated with each layout
-     - Open. It closes with the redrawn LNA layout and its current-density record, neither of which is in commit 109b462.
+     - ``make density`` on commit 6a53f23 (``doc/current_density.rst``) holds every DC branch above 0.3 mA of the LNA and the mixer at ff_hot in the high-linearity setting to the technology LEF's densities. The worst ratio is 0.89 (the mixer's INP bus, via1), and no branch is above 1. The LNA layout has changed since only in the length of R_L (commit 247e597), which MSB bypasses in that setting.
    * - R4.5
      - The input devices' diffusion is contacted at one spot per finger and each gate finger at one end, which leaves about 15 ohm in each drain, 12 ohm of source degeneration and 9 to 13 ohm of gate resistance that the capacitance-only extraction cannot see. With that estimate added by hand, S11 at ss_cold was -8.12 dB.
      - serious
      - Contacts along each finger and gates contacted at both ends in the redrawn LNA, an estimate of each input device's resistances in a note, and one record of S11 and NF with Magic's resistance extraction.
      - ``sparam`` and ``noise`` on the redrawn LNA, the resistance-extraction record
-     - Open. It closes with the redrawn LNA layout and its records, which are not in commit 109b462.
+     - Partly. The LNA drawn since commit 629a6a0 contacts each finger's diffusion along its length and each input gate at both ends (``layout/lna.tcl``), and run C simulated it with capacitance-only extraction. The hand estimate in ``doc/lna_design.rst`` (section Contacts and series resistance) gives 3.1 ohm of gate resistance a side for the NMOS and 1.4 ohm for the PMOS, and about 0.1 dB of noise figure at ss_hot, which would put run C's 4.86 dB near 4.96 dB. The row is open for the record of S11 and NF with Magic's resistance extraction, which has not been made and is listed in ``signoff/pending``.
    * - R4.6
      - Magic counts metal 4 over metal 3 inside each MIM (about 4 % of the MIM, 181 fF of the LNA's 639 fF of wiring), and the pin, LO and IF loads in ``spice/wires.spice`` were relabelled as routes to the cell when the blocks were drawn, so the route inside the cell was counted twice.
      - minor
      - The finger merge takes the overlap off each MIM's plate capacitor when asked (``--remove-mim-overlap``), which the LNA's build does. Each wire load states what it stands for outside the drawn cells. The mixer keeps the overlap, because signoff refuses its corrected netlist, which holds 139.1 fF of wiring, under half of the 522.5 fF that Magic finds.
      - the MIM cases of ``tests/test_merge.py``, the README's wiring figures
-     - LNA in commit c4c8817, wire loads in commit f25384f. Open for the mixer, and the README's wiring figures are still those of the sign-off run of commit 0e8cf7c.
+     - Partly. The LNA's merged extraction drops the overlap (134 fF a MIM on commit 400a518), as it has since commit c4c8817, and the wire loads state what they stand for since commit f25384f. The README's wiring figures are those of commit 400a518, 903 fF in the LNA with the overlap removed and 522 fF in the mixer with it counted. The row is open for the mixer, because signoff refuses its corrected netlist, and ``signoff/pending`` lists that as a tool item (``mixer_mim_overlap``).
    * - R4.12
      - PARK and PARK_STATE enter VDDA blocks at VCCD levels, while the datasheet lets the two supplies range independently.
      - minor
-     - The datasheet states the relation of VCCD and VDDA once the self-test and the powered-down current have been shown with one supply at 1.62 V and the other at 1.98 V, both ways. Until then it states only that every bench holds VCCD equal to VDDA.
+     - The self-test and the powered-down current are run with one supply at 1.62 V and the other at 1.98 V, both ways, before the datasheet lets the two supplies differ.
      - ``selftest`` and ``powerdown`` at the mixed-supply crossings of ``make crossings``
-     - Open. It closes with the mixed-supply crossings of ``make crossings``, which have not been run.
+     - ``make crossings`` on commit 247e597 ran both benches at tt and 27 C with VDDA at 1.98 V and VCCD at 1.62 V, and with the reverse. The self-test passed at both points (verdict 1), and the powered-down VDDA current was 0.0015 uA and 0.00075 uA against 1 uA (``doc/crossings.rst``).
 
 Fifth review
 ------------
 
-The plan beyond the specification (the bias-current setting, the centred operating point, the drawn-block rules and the self-test timing) was read once against the specification, the locked rows and its own budgets, by hand calculation. B3 and B4 concern the self-test timing and are not closed by this revision.
+The plan beyond the specification (the bias-current setting, the centred operating point, the drawn-block rules and the self-test timing) was read once against the specification, the locked rows and its own budgets, by hand calculation. B3 and B4 concern the self-test timing, are still open and are not listed here. The parts of B6 that belong to that work are open too.
 
 .. list-table::
    :header-rows: 1
@@ -259,22 +259,22 @@ The plan beyond the specification (the bias-current setting, the centred operati
      - serious
      - Only the output pair's current changes. MSC closes RH in parallel with the output pair's source resistor, which gives 1.47 times the nominal current, and the load resistance is not switched. The project row ``load_drop_high_linearity`` holds the load drop to 0.70 V at ss_hot, and ``conversion_gain_high_linearity`` judges the gain there.
      - ``conversion_high_linearity`` at ss_hot (load drop, IF common mode, sink drain voltage)
-     - Open, because the setting's rows have not run. The nominal load drop at ss_hot is 1.62 - 1.269 = 0.35 V on the schematic of commit 109b462, and a hand estimate that scales it by 1.47 gives about 0.52 V.
+     - Run C gave a load drop of 0.55 V at ss_hot in the high-linearity setting against 0.70 V, with an IF common mode of 1.069 V, a sink drain voltage of 0.425 V and a conversion gain of 29.21 dB. In the nominal setting the IF common mode was 1.367 / 1.249 / 1.239 / 1.502 V and the sink drain voltage 0.727 / 0.535 / 0.585 / 0.926 V at tt / ss_cold / ss_hot / ff_hot.
    * - B2
      - Centring the input on 100 ohm removes the 1.8 dB voltage step-up that hid the later stages' noise, which would raise NF at ss_hot from 4.66 dB to about 4.9 to 5.0 dB. A low-power cut taken from the input stage would put it near 5.0 to 5.2 dB.
      - serious
-     - The centre was set by a noise budget for matched pins at ss_hot (``doc/lna_design.rst``), at 130 ohm at tt, where NF at ss_hot stays under 4.8 dB. A was raised with longer input devices rather than R_F lowered. Low power keeps the input stage's current and cuts only the output pair, and ``nf_low_power`` is judged at tt and printed at ss_hot.
+     - The centre was set by a noise budget for matched pins at ss_hot (``doc/lna_design.rst``), at 130 ohm at tt. A was raised with longer input devices rather than R_F lowered. The input stage runs at 2.4 bias units instead of 2.2 (M4 W = 4.8 um), because the extracted core gave 5.009 dB at ss_hot in the ``.ci/run`` on commit 0ec80d7. Low power keeps the input stage's current and cuts only the output pair, to 45 % of its nominal current with R_L at L = 0.7 um, and ``nf_low_power`` is judged at tt and printed at ss_hot.
      - ``noise`` at every corner, ``noise_low_power`` at tt and ss_hot, the design note's budget
-     - Nominal setting on the schematic of commit 109b462, NF of 3.60 / 3.09 / 4.76 / 3.95 dB at tt / ss_cold / ss_hot / ff_hot. F - 1 at ss_hot is 1.99 in the design note's budget, above the aim of 1.95. The low-power noise rows have not run.
+     - Run C gave an NF of 3.65 / 3.14 / 4.86 / 4.01 dB at tt / ss_cold / ss_hot / ff_hot against 5 dB. With 2.4 units ``signoff sim`` on commit 6a53f23 gave 4.57 dB on the schematic and 4.87 dB extracted at ss_hot (``doc/failures.rst``). In low power run C gave 4.77 dB at tt and 6.33 dB at ss_hot, where the figure is printed only. The budget's 4.8 dB at ss_hot is not held with the drawn core, and ``make crossings`` on commit 247e597 gave 4.86 and 4.81 dB at ss and sf at 85 C, 1.62 V, high R and C, which are listed in ``signoff/pending``.
    * - B5
      - Every binding row at every corner in two more settings adds about 115 CPU minutes (conversion, wakeup and iip3 at four corners each), and setting-change transients with the LO running about 80 more.
      - serious
      - Each setting is judged at tt and at the corner that bounds it, in short benches that ``tools/setting_decks.py`` copies from the nominal decks. The active current comes from a 300 ns ``idd`` run over 100 LO periods, and the setting change runs with the switches parked. ``setting_change_lo`` runs the same change with the LO running for the comparison, and no row uses it. The setting benches are not in ``make crossings``, so the settings' other corners are not run.
      - CI wall time in the README
-     - Open. No whole ``.ci/run`` with the settings' rows has been timed, and the comparison of the parked and LO-running setting changes has not been run.
+     - Run C took 14 min 11 s on eight cores (96 CPU minutes), of which the settings' benches took 774 s of CPU. With ``tests/run`` at 16 s and ``lna.toml`` and ``mixer.toml`` under a minute each, a whole ``.ci/run`` is estimated at about 16 minutes on an idle eight-core machine, and it has not been timed as a whole. ``signoff sim signoff/lnc.toml setting_change_lo --corner tt`` on the tree of commit 400a518, with the LNA and the mixer extracted, settled the change with the LO running in 51.56 ns, against 51.6 ns parked in run C.
    * - B6
      - Several minor cases. The iip3 bench's fixed levels leave the slope range in the other settings (compression in low power at ss_cold, a floor near -67 dBc in high linearity at ff_hot). The gate-level bench needs the synthesised netlist in the build, and the reset fault must rebuild it. A promise that a setting change never trips the comparator cannot hold with a signal, and an ISET change during the self-test moves the pins' common mode on a 10 us scale. A current spread of 1.6 to 1 conflicts with A of at least 10 at hot corners. Low power cannot promise the wake-up and main rows. Centring cuts the parked amplitude by about 2 dB, so ff_hot's DR7 margin falls to about 15 mV unless V_TH follows in the same step.
      - minor
-     - ``setting_change_cmp_edges`` asks for no comparator edge with no input, and the setting is static and never changed by the sequencer. The spread aim is replaced by ``active_current_corners`` and the output pair's cold current (R4.2). The locked rows judge the nominal setting only. The high-linearity iip3 copy takes its own tone levels from ``tools/setting_decks.py``, now -33 and -27 dBm as in the nominal bench, and low power has no iip3 bench. Synthesis is not in the build yet, and V_TH was not retargeted with the LNA.
+     - ``setting_change_cmp_edges`` asks for no comparator edge with no input, and the setting is static and never changed by the sequencer. The spread aim is replaced by ``active_current_corners`` and the output pair's cold current (R4.2). The locked rows judge the nominal setting only. The high-linearity iip3 copy takes its own tone levels from ``tools/setting_decks.py``, -34 and -28 dBm, which sit as far below that setting's compression point as the nominal -33 and -27 dBm sit below the nominal one, and low power has no iip3 bench. Synthesis is not in the build yet. V_TH was kept with the centred LNA, because every DR7 margin holds.
      - as listed
-     - Partly. On the schematic of commit 109b462 the parked peak at tt is 496 mV in both states against a V_TH of 172.6 mV, so at tt the parked amplitude rose rather than fell and the self-test passed. The tone levels per setting, synthesis in the build and the DR7 margins at the other corners are open, and the last needs the selftest bench at those corners.
+     - Partly. In run C the high-linearity iip3 copy gave -9.18 dBm at tt and no figure at ss_cold, where the IM3 slope of 3.52 leaves the bench's range. A change of setting settled in 51.6 / 53.2 / 52.8 / 50.6 ns at tt / ss_cold / ss_hot / ff_hot with 0 comparator edges. At the same corners the parked peak in state A was 463 / 450 / 413 / 426 mV against a V_TH of 172.6 / 159.7 / 194.6 / 186.0 mV. With 25 mV for three sigma from the 16 samples at tt, peak - V_TH - 3 sigma is 265 / 262 / 191 / 215 mV and V_TH - 3 sigma is 148 / 135 / 170 / 161 mV, against the README's 20 mV for a good part and 40 mV for a silent chain. Synthesis in the build and the gate-level benches are open with the self-test timing.
