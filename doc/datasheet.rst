@@ -1,7 +1,7 @@
 915 MHz low-noise converter
 ===========================
 
-The converter is the RF front end of a sub-GHz receiver on SKY130. A differential wide-band LNA with combined active and indirect feedback matches 50 ohm without an input inductor, and its output current is commutated by a stacked double-balanced mixer into poly-resistor loads. A source-follower IF buffer drives the IF pins. A zero-temperature-coefficient reference biases every block and powers it up and down, two static inputs set the LNA's output current for low power or high linearity, an LO buffer drives the mixer switches or parks them, and a continuous-time comparator with a small sequencer lets a production tester check the whole chain with a 1 MHz tone and no RF instruments. It gives about 26 dB of conversion gain from 919 MHz to a 4 MHz IF at 7 mA, and converts within 2 us of enable.
+The converter is the RF front end of a sub-GHz receiver on SKY130. A differential wide-band LNA with combined active and indirect feedback matches 50 ohm without an input inductor, and its output current is commutated by a stacked double-balanced mixer into poly-resistor loads. A source-follower IF buffer drives the IF pins. A zero-temperature-coefficient reference biases every block and powers it up and down, two static inputs set the LNA's output current for low power or high linearity, an LO buffer drives the mixer switches or parks them, and a continuous-time comparator with a small sequencer lets a production tester check the whole chain with a 1 MHz tone and no RF instruments. In run C, the sign-off run of commit 400a518 described under Electrical characteristics, it gives about 26 dB of conversion gain from 919 MHz to a 4 MHz IF at 8.08 mA at tt, and its supply current and IF common mode settle within 925 ns of enable at every corner.
 
 ::
 
@@ -145,12 +145,12 @@ Conversion gain is 20 log10 of the 4 MHz differential IF amplitude over the 919 
 
 Each cell gives the figure and the view that made it:
 
-- E: LNA and mixer from their extracted layouts (Magic, capacitance only), the other blocks from their schematics with estimated wire loads
+- E: LNA and mixer from their extracted layouts (Magic, capacitance only, fingers joined), the other blocks from their schematics with estimated wire loads
 - E-lna, E-mixer: that block alone extracted, every other block from its schematic
 - S: schematic only
 - M: the real-number model with parameters from block runs at the same corner
 
-Every figure in these tables comes from run B, the sign-off run inside ``.ci/run`` in a clean clone of commit 0e8cf7c, with an empty HOME. Run B simulated the circuit before the zero-TC bias and the centred LNA (constant-gm bias, input devices at L = 0.15 um), and the README gives the schematic figures of commit 109b462. Its transistor figures equal those of the earlier run on commit 246f086 to the last printed digit. That run's fault check failed on an error of the dead-bias model entry, which has since been repaired (``doc/failures.rst``), and no figure of a row depends on it. A dash marks a corner at which the row is not judged. The rows of the model, the sequencer's bench and its flow are given in their own table below.
+Every figure in these tables comes from run C, ``signoff run signoff/lnc.toml`` on commit 400a518, which took 14 min 11 s on eight cores. Run C simulated the LNA and the mixer extracted in every bench that contains them, and the other blocks from their schematics. The run ended SIGNOFF OPEN with spec 42 of 44 and faults 4 of 4. Both failed rows belong to the low-power and high-linearity settings and are listed under Open rows. The rows of the LNA alone (``lna_s11``) and of the mixer alone (``mixer_conversion_gain``) come from ``signoff run signoff/lna.toml`` and ``signoff/mixer.toml`` on the same tree, and both ended SIGNOFF PASS. Commits after 400a518 change only documents. A dash marks a corner at which the row is not judged. The rows of the model, the sequencer's bench and its flow are given in their own table below.
 
 .. list-table::
    :header-rows: 1
@@ -167,99 +167,107 @@ Every figure in these tables comes from run B, the sign-off run inside ``.ci/run
    * - ``main_tt``, conversion gain 2 to 3 us after enable (dB)
      - wakeup
      - >= 14
-     - 25.89 E
+     - 25.69 E
      - —
      - —
      - —
-     - B
+     - C
    * - ``main``, conversion gain 2 to 3 us after enable (dB)
      - wakeup
      - >= 14
+     - 25.69 E
      - 25.89 E
-     - 26.32 E
-     - 26.84 E
-     - 24.69 E
-     - B
+     - 25.59 E
+     - 24.79 E
+     - C
    * - ``conversion_gain``, conversion gain (dB)
      - conversion
      - >= 14
+     - 25.69 E
      - 25.89 E
-     - 26.32 E
-     - 26.84 E
-     - 24.69 E
-     - B
+     - 25.59 E
+     - 24.79 E
+     - C
    * - ``mixer_conversion_gain``, conversion gain, mixer drawn alone (dB)
      - conversion
      - >= 14
-     - 26.16 E-mixer
-     - 26.53 E-mixer
-     - 27.12 E-mixer
-     - 25.04 E-mixer
-     - B
+     - 25.78 E-mixer
+     - 26.10 E-mixer
+     - 25.95 E-mixer
+     - 24.81 E-mixer
+     - C
    * - ``s11``, worst S11 from 0.8 to 1.0 GHz (dB)
      - sparam
      - <= -9
-     - -11.41 E
-     - -9.06 E
-     - -9.63 E
-     - -10.36 E
-     - B
+     - -15.30 E
+     - -13.10 E
+     - -9.76 E
+     - -18.45 E
+     - C
    * - ``lna_s11``, worst S11, LNA drawn alone (dB)
      - sparam
      - <= -9
-     - -11.41 E-lna
-     - -9.05 E-lna
-     - -9.63 E-lna
-     - -10.36 E-lna
-     - B
+     - -15.29 E-lna
+     - -13.10 E-lna
+     - -9.75 E-lna
+     - -18.44 E-lna
+     - C
    * - ``nf_lna``, LNA noise figure at 915 MHz (dB)
      - noise
      - <= 5
-     - 3.74 E
-     - 3.58 E
-     - 4.66 E
-     - 4.10 E
-     - B
+     - 3.65 E
+     - 3.14 E
+     - 4.86 E
+     - 4.01 E
+     - C
    * - ``iip3_lna``, LNA IIP3, tones at 905 and 925 MHz (dBm)
      - iip3
      - >= -12
-     - -7.01 E
-     - -12.46 E, unmet
-     - -8.68 E
-     - -2.69 E
-     - B
+     - -9.77 E
+     - -10.38 E
+     - -10.00 E
+     - -8.90 E
+     - C
    * - ``iip3_lna_stretch``, LNA IIP3, stretch (dBm)
      - iip3
      - >= -5
-     - -7.01 E
-     - -12.46 E
-     - -8.68 E
-     - -2.69 E
-     - B
+     - -9.77 E
+     - -10.38 E
+     - -10.00 E
+     - -8.90 E
+     - C
    * - ``wake_up``, enable to VDDA current and IF common mode within 1 % (ns)
      - wakeup
      - <= 2000
-     - 1282 E
-     - 1696 E
-     - 1644 E
-     - 894 E
-     - B
+     - 671 E
+     - 891 E
+     - 925 E
+     - 513 E
+     - C
    * - ``active_current``, active VDDA current, LO running (mA)
      - conversion
      - <= 10
-     - 7.02 E
+     - 8.08 E
      - —
      - —
      - —
-     - B
+     - C
+   * - ``active_current_corners``, active VDDA current at every corner (mA)
+     - conversion
+     - <= 10
+     - 8.08 E
+     - 6.62 E
+     - 6.59 E
+     - 9.90 E
+     - C
    * - ``powerdown_current``, powered-down VDDA current, LO held low (uA)
      - powerdown
      - <= 1
      - —
      - —
      - —
-     - 0.020 E
-     - B
+     - 0.114 E
+     - C
    * - ``selftest``, self-test verdict
      - selftest
      - 1
@@ -267,7 +275,7 @@ Every figure in these tables comes from run B, the sign-off run inside ``.ci/run
      - 1 E
      - 1 E
      - 1 E
-     - B
+     - C
    * - ``selftest_mismatch``, self-test verdict, 16 mismatch samples
      - selftest
      - 1 in each
@@ -275,33 +283,59 @@ Every figure in these tables comes from run B, the sign-off run inside ``.ci/run
      - —
      - —
      - —
-     - B
+     - C
+   * - ``selftest_offset``, larger parked IF offset, worst of 16 mismatch samples (mV)
+     - selftest
+     - <= 40
+     - 12.4 E
+     - —
+     - —
+     - —
+     - C
+   * - ``comparator_threshold``, comparator threshold V_TH (mV)
+     - comparator
+     - 80 to 240
+     - 172.6 S
+     - 159.7 S
+     - 194.6 S
+     - 186.0 S
+     - C
+   * - ``comparator_threshold_mismatch``, V_TH mean minus and plus three sigma, 16 samples (mV)
+     - comparator
+     - 80 to 240
+     - 162.4 to 182.9 S
+     - —
+     - —
+     - —
+     - C
    * - ``lna_stability_dm``, LNA differential step overshoot (%)
      - stability
      - <= 20
-     - 3.9 E
-     - 2.1 E
+     - 4.0 E
      - 2.6 E
-     - 7.3 E
-     - B
+     - 2.1 E
+     - 6.3 E
+     - C
    * - ``lna_stability_cm``, LNA common-mode step overshoot (%)
      - stability
      - <= 20
-     - 3.5 E
-     - 2.4 E
-     - 3.1 E
-     - 4.7 E
-     - B
+     - 3.8 E
+     - 3.0 E
+     - 2.8 E
+     - 4.4 E
+     - C
    * - ``bias_startup``, enable to bias current within 1 % (ns)
      - startup
      - <= 1000
-     - 41 S
-     - 62 S
-     - 56 S
-     - 31 S
-     - B
+     - 157 S
+     - 309 S
+     - 293 S
+     - 98 S
+     - C
 
-In run B the IIP3 at ss_cold missed the specification's -12 dBm by 0.46 dB. The stretch IIP3 of -5 dBm gates nothing and was met only at ff_hot.
+``active_current_corners``, ``selftest_offset``, ``comparator_threshold`` and ``comparator_threshold_mismatch`` are rows of the project, and the 10 mA of the specification applies at tt only. The project also holds both overshoots to 15 % at every corner (``lna_stability_dm_margin`` and ``lna_stability_cm_margin``, met in run C with the figures above).
+
+In run C the LNA's IIP3 meets the specification's -12 dBm at every corner, with the least margin at ss_cold (-10.38 dBm). The stretch IIP3 of -5 dBm gates nothing and is met at no corner. The LNA noise figure at ss_hot (4.86 dB) is only 0.14 dB inside the specification's 5 dB.
 
 The model rows compare the real-number model (M), whose parameters come from block runs at the same corner, with the transistors. The logic rows come from the sequencer's self-checking bench around the model and its reset test in Icarus, and the flow rows from the stock OpenROAD flow for sky130_fd_sc_hd with OpenSTA at the slow and fast libraries and a 5 % derate. The logic and flow benches ignore the analog corners, so their rows are judged once, under tt.
 
@@ -320,19 +354,19 @@ The model rows compare the real-number model (M), whose parameters come from blo
    * - ``wake_gain_model``, enable to conversion gain within 1 dB of final (ns)
      - model
      - <= 2000
-     - 1018 M
-     - 1450 M
-     - 1326 M
-     - 646 M
-     - B
+     - 511 M
+     - 708 M
+     - 700 M
+     - 368 M
+     - C
    * - ``model_agreement``, model minus transistors, conversion gain (dB)
      - model
      - <= 1
+     - 0.17 M
      - 0.14 M
-     - 0.09 M
-     - 0.13 M
-     - 0.22 M
-     - B
+     - 0.14 M
+     - 0.23 M
+     - C
    * - ``logic_bench``, sequencer bench failures
      - logic
      - 0
@@ -340,7 +374,7 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - B
+     - C
    * - ``logic_reset``, unknown outputs in the reset test
      - logic
      - 0
@@ -348,7 +382,7 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - B
+     - C
    * - ``flow_violations``, routing violations
      - flow
      - 0
@@ -356,7 +390,7 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - B
+     - C
    * - ``flow_setup_slow``, setup slack, slow library (ns)
      - flow
      - >= 0
@@ -364,7 +398,7 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - B
+     - C
    * - ``flow_hold_slow``, hold slack, slow library (ns)
      - flow
      - >= 0
@@ -372,7 +406,7 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - B
+     - C
    * - ``flow_setup_fast``, setup slack, fast library (ns)
      - flow
      - >= 0
@@ -380,7 +414,7 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - B
+     - C
    * - ``flow_hold_fast``, hold slack, fast library (ns)
      - flow
      - >= 0
@@ -388,19 +422,18 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - B
+     - C
 
-The model's conversion gain is 26.03, 26.41, 26.97 and 24.92 dB at tt, ss_cold, ss_hot and ff_hot, against 25.89, 26.32, 26.84 and 24.69 dB from the whole converter at the same corners (run B). Its gain across the band and its two-tone intercept at every corner are in ``doc/records.rst``.
+In run C the model's conversion gain is 25.86, 26.03, 25.73 and 25.01 dB at tt, ss_cold, ss_hot and ff_hot, against 25.69, 25.89, 25.59 and 24.79 dB from the whole converter at the same corners. Its gain across the band and its two-tone intercept at every corner are in ``doc/records.rst``, which was generated on commit 68c911c, before the zero-TC bias and the centred LNA, and has not been regenerated since.
 
-The following figures are not judged by a row but help you budget a receiver. They come from the same run at tt.
+The following figures are not judged by a row but help you budget a receiver. They come from run C at tt.
 
 ==============================================================  ===========  ====
 figure                                                          value        view
 ==============================================================  ===========  ====
-conversion gain referred to half the source EMF (dB)            23.46        E
-converter DSB noise figure, estimate from .noise (dB)           5.06         E
-comparator threshold V_TH (mV)                                  173          S
-parked IF peak, state A and state B (mV)                        369 and 368  E
+conversion gain referred to half the source EMF (dB)            24.29        E
+converter DSB noise figure, estimate from .noise (dB)           4.77         E
+parked IF peak, state A and state B (mV)                        463 and 463  E
 ==============================================================  ===========  ====
 
 ngspice has no periodic noise analysis, so the DSB noise figure is an estimate. It folds the front end's noise from both sidebands with (2/pi)^2 and adds the IF side's own noise at 4 MHz. It leaves out the switches' noise while they change state, and it is not a simulated figure of the converting circuit.
@@ -413,7 +446,7 @@ Drive LOP and LON from the LO, couple the RF source to RFP and RFN through the b
 Bias and bias-current setting
 -----------------------------
 
-The bias holds a 16.6 kohm poly resistor at the gate voltage of a low-threshold NMOS diode near its zero-temperature-coefficient point (0.778 V) through an error amplifier. Its unit current of about 47 uA follows the resistor's spread to first order and hardly moves with temperature or supply. On the schematic of commit 109b462 the start-up bench gave 48.7 uA at tt, 45.3 uA at ss_cold, 41.5 uA at ss_hot and 54.6 uA at ff_hot.
+The bias holds a 16.6 kohm poly resistor at the gate voltage of a low-threshold NMOS diode near its zero-temperature-coefficient point (0.778 V) through an error amplifier. Its unit current follows the resistor's spread to first order and hardly moves with temperature or supply. In run C the start-up bench gave 48.7 uA at tt, 45.3 uA at ss_cold, 41.5 uA at ss_hot and 54.6 uA at ff_hot.
 
 ISET1 and ISET0 select the current of the LNA's output pair. The bias decodes them into two internal lines that switch the pair's source resistors, and holds both lines low while EN is low. The input stage, the mixer loads and the LO drive are the same in every setting.
 
@@ -421,24 +454,113 @@ ISET1 and ISET0 select the current of the LNA's output pair. The bias decodes th
 ISET1  ISET0  setting         output pair current
 =====  =====  ==============  ============================================
 0      1      nominal         nominal, the default
-0      0      low power       28 % of nominal
+0      0      low power       45 % of nominal
 1      0      high linearity  1.47 times nominal
 1      1      high linearity  as 1 0
 =====  =====  ==============  ============================================
 
-The setting is static. Set it before EN rises and hold it while the converter is enabled. The sequencer never changes it, and the self-test runs in the nominal setting. Every figure in this datasheet is that of the nominal setting, because the rows of the other settings have not run in a sign-off run yet.
+The shares are those of the output pair alone. The low-power share is that of run C, and the high-linearity factor comes from the ``iip3_high_linearity`` bench at tt on the schematic of commit 247e597 (``doc/failures.rst``). The supply current falls much less than the output pair's, because the input stage keeps its current in every setting.
+
+The setting is static. Set it before EN rises and hold it while the converter is enabled. The sequencer never changes it, and the self-test runs in the nominal setting. The locked rows in the tables above judge the nominal setting. The other settings have their own rows, each judged at tt and at the corner that bounds it, and run C gave these figures (view E).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 26 16 8
+
+   * - row
+     - limit
+     - figure
+     - corner
+     - status
+   * - ``active_current_low_power`` (mA)
+     - <= 5.22
+     - 7.11
+     - tt
+     - missed
+   * - ``conversion_gain_low_power`` (dB)
+     - >= 14
+     - 18.24 and 17.58
+     - tt and ff_hot
+     - met
+   * - ``s11_low_power`` (dB)
+     - <= -9
+     - -15.63 and -13.32
+     - tt and ss_cold
+     - met
+   * - ``nf_low_power`` (dB)
+     - <= 5
+     - 4.77
+     - tt
+     - met
+   * - ``nf_low_power_hot``, stretch (dB)
+     - <= 5
+     - 6.33
+     - ss_hot
+     - missed (stretch)
+   * - ``lna_stability_dm_low_power`` and ``_cm_`` (%)
+     - <= 20
+     - 3.4 and 2.5
+     - ff_hot
+     - met
+   * - ``iip3_high_linearity`` (dBm)
+     - >= -5
+     - -9.18
+     - tt
+     - missed
+   * - ``iip3_high_linearity_cold``, stretch (dBm)
+     - >= -5
+     - no figure, IM3 slope 3.52
+     - ss_cold
+     - not measured (stretch)
+   * - ``active_current_high_linearity`` (mA)
+     - <= 10
+     - 8.90
+     - tt
+     - met
+   * - ``conversion_gain_high_linearity`` (dB)
+     - >= 14
+     - 29.21
+     - ss_hot
+     - met
+   * - ``load_drop_high_linearity``, VDDA less the mixer's IF nodes (V)
+     - <= 0.7
+     - 0.55
+     - ss_hot
+     - met
+   * - ``lna_stability_dm_high_linearity`` and ``_cm_`` (%)
+     - <= 20
+     - 8.8 and 5.8
+     - ff_hot
+     - met
+   * - ``powerdown_current_high_linearity`` (uA)
+     - <= 1
+     - 0.188
+     - ff_hot
+     - met
+   * - ``setting_change``, change of setting while enabled to 1 % of final (ns)
+     - <= 2000
+     - 51.6, 53.2, 52.8 and 50.6
+     - tt, ss_cold, ss_hot and ff_hot
+     - met
+   * - ``setting_change_cmp_edges``, CMP edges after a change
+     - 0
+     - 0
+     - every corner
+     - met
+
+The two missed rows that gate sign-off are described under Open rows. In the low-power setting the noise figure meets 5 dB at tt but not at ss_hot, where the stretch row gives 6.33 dB. The setting-change bench runs with the mixer switches parked.
 
 Power-down and wake-up
 ----------------------
 
-Pull EN low and hold LOP and LON at 0 V to power the converter down. The bias then pulls every bias line to its off rail, no current flows in the LNA and mixer stack, and CMP is held low. The VDDA current in this state is 0.020 uA at ff_hot (run B), against a limit of 1 uA at the fast corner and 85 C. The sequencer's VCCD leakage is not included.
+Pull EN low and hold LOP and LON at 0 V to power the converter down. The bias then pulls every bias line to its off rail, no current flows in the LNA and mixer stack, and CMP is held low. In run C the VDDA current in this state is 0.114 uA at ff_hot, and 0.188 uA with the high-linearity setting selected, against the specification's 1 uA at the fast corner and 85 C. The sequencer's VCCD leakage is not included.
 
-When EN rises with the LO running, the bias starts within 62 ns at every corner (run B), and VDDA current and the IF common mode settle within 1 % of their final values in 1282 ns at tt and 1696 ns at worst (ss_cold), against a limit of 2 us. The conversion gain over the 1 us that starts 2 us after enable equals the final gain at every corner. On the schematic of commit 109b462 the zero-TC bias starts within 309 ns at every corner. The curve ``wakeup.png`` below shows the transient at tt.
+When EN rises with the LO running, the bias current settles within 1 % in 157, 309, 293 and 98 ns at tt, ss_cold, ss_hot and ff_hot (run C). VDDA current and the IF common mode settle within 1 % of their final values in 671, 891, 925 and 513 ns at the same corners (run C), against a limit of 2 us. In run C the conversion gain over the 1 us that starts 2 us after enable equals the final gain to 0.001 dB at every corner. The curve ``wakeup.png`` below shows the transient at tt on an older circuit (see Curves).
 
 Self-test
 ---------
 
-The self-test checks the LNA, mixer, IF buffer, bias and comparator in production with a low-frequency tone. The sequencer parks the mixer switches in each state in turn, so the LNA's output current reaches the IF without commutation, and the comparator reports the sign of the IF against its threshold. At tt the parked IF peak is 369 mV and the comparator threshold 173 mV (run B).
+The self-test checks the LNA, mixer, IF buffer, bias and comparator in production with a low-frequency tone. The sequencer parks the mixer switches in each state in turn, so the LNA's output current reaches the IF without commutation, and the comparator reports the sign of the IF against its threshold. In run C at tt the parked IF peak is 463 mV in state A and 463 mV in state B, and the comparator threshold V_TH is 172.6 mV.
 
 The tester provides:
 
@@ -455,14 +577,14 @@ Run the test as follows:
 4. The sequencer discards one SYNC period after each state change and then checks four SYNC periods in each state, state A first and state B next. In the 250 ns after the SYNC edge at which CMP should be high it must be seen high at some CLK edge, and in the 250 ns after the other edge it must be low at every CLK edge. In state A CMP should be high after SYNC rises, and in state B after SYNC falls.
 5. About 10 us after START, the sequencer releases PARK and sets DONE. Read PASS and FAIL once DONE is high. A good part gives PASS high and FAIL low.
 
-PASS needs all sixteen windows to match, and an unknown CMP counts as a mismatch. A dead bias holds CMP low, and an open mixer switch holds CMP high through one state's low windows, so both set FAIL. A loss of parked gain is caught only beyond about 6.6 dB at tt, where the parked peak would fall to V_TH (logic bench around the model). If SYNC is missing, a watchdog ends the test 512 CLK periods after START (31.4 us at 16.3 MHz) with DONE and FAIL high and releases PARK. A new rising edge on START clears the flags and restarts the test. Never change ISET1 or ISET0 during the test, because a change moves the pins' common mode on a scale of 10 us.
+PASS needs all sixteen windows to match, and an unknown CMP counts as a mismatch. A dead bias holds CMP low, and an open mixer switch holds CMP high through one state's low windows, so both set FAIL. With the run C figures at tt, the parked peak must fall by about 8.6 dB before it reaches V_TH, so a smaller loss of parked gain is not caught. The model's default parameters in the logic bench come from the ``make records`` run on commit 68c911c and put that point near 6.6 dB, so a parked gain halved in one state still ends with PASS in that bench. Over the 16 mismatch samples of run C at tt, V_TH stays within 162.4 to 182.9 mV at three sigma and the larger parked offset is at most 12.4 mV. If SYNC is missing, a watchdog ends the test 512 CLK periods after START (31.4 us at 16.3 MHz) with DONE and FAIL high and releases PARK. A new rising edge on START clears the flags and restarts the test. Never change ISET1 or ISET0 during the test, because a change moves the pins' common mode on a scale of 10 us.
 
-The curve ``selftest.png`` below shows a passing run at tt.
+The curve ``selftest.png`` below shows a passing run at tt on an older circuit (see Curves).
 
 Application circuit
 -------------------
 
-The benches feed the converter through a lumped lattice balun from 50 ohm unbalanced to 100 ohm balanced, centred on 915 MHz (``benches/models/balun.spice``). Each arm element has a reactance of 70.71 ohm at 915 MHz and a series resistance of 3.536 ohm, which stands for a Q of 20. Its insertion loss into an ideal 100 ohm load is 0.60 dB at 915 MHz (``balun`` bench at tt), and every gain and noise figure in this datasheet includes it.
+The benches feed the converter through a lumped lattice balun from 50 ohm unbalanced to 100 ohm balanced, centred on 915 MHz (``benches/models/balun.spice``). Each arm element has a reactance of 70.71 ohm at 915 MHz and a series resistance of 3.536 ohm, which stands for a Q of 20. Its insertion loss into an ideal 100 ohm load is 0.60 dB at 915 MHz, as given by the ``balun`` bench at tt when this datasheet was added on commit 68c911c. Run C did not run the ``balun`` bench, because no row uses it, and the balun model has not changed since commit 7573e3f. Every gain and noise figure in this datasheet includes the balun's loss.
 
 ::
 
@@ -478,7 +600,7 @@ The benches feed the converter through a lumped lattice balun from 50 ohm unbala
                                  |
                                 GND
 
-The 100 pF board capacitors block DC, so the pins sit at the LNA's own common mode. The S11 figures assume 100 fF from each RF pin to VSS for the pad, ESD and route (``spice/wires.spice``). In run B the worst S11 at ss_cold was only 0.06 dB inside the limit, so a pad and ESD structure with more capacitance needs a new S11 run.
+The 100 pF board capacitors block DC, so the pins sit at the LNA's own common mode. The S11 figures assume 100 fF from each RF pin to VSS for the pad, ESD and route (``spice/wires.spice``). In run C the worst S11 is -9.76 dB at ss_hot, 0.76 dB inside the specification's -9 dB, and the crossings run on commit 247e597 gave -9.55 dB at sf, 85 C, 1.62 V with high R and C. A pad and ESD structure with more capacitance therefore needs a new S11 run.
 
 Load IFP and IFN with 10 kohm in parallel with 2 pF, and drive each LO input from 50 ohm.
 
@@ -486,6 +608,8 @@ Curves
 ------
 
 The curves are drawn by ``make plots`` (``tools/plots.py``). The transistor-level curves come from its own ``signoff sim`` runs at tt with the LNA and mixer extracted, which it keeps in ``build/plots/``, and the model curves from the ``make records`` run that ``doc/records.rst`` names, with tt parameters. Each picture's title names its corner and view.
+
+The curves were last drawn on commit 68c911c and the schematic pictures on commit 43c8eb3, before the zero-TC bias and the centred LNA (commit 109b462), and they were not redrawn for run C, because ``make plots`` needs matplotlib and ``make schematics`` needs xvfb-run, neither installed here. Their shapes are a guide only, and the figures in the tables above take precedence. The LNA layout picture was drawn from the layout of commit 400a518 by ``make images``, and the mixer's layout has not changed since its picture was drawn.
 
 .. image:: images/s11.png
 
@@ -513,38 +637,49 @@ Output fundamental and third-order product from the model against the level of t
 
 .. image:: images/lna_layout.png
 
-Layout of the LNA (85.7 x 152.6 um).
+Layout of the LNA on commit 400a518 (102.1 x 180.3 um).
 
 .. image:: images/mixer_layout.png
 
-Layout of the mixer (132.5 x 70.1 um).
+Layout of the mixer (132.5 x 70.1 um, the same on commit 400a518).
 
 .. image:: images/lna_schematic.png
 
-Schematic of the LNA.
+Schematic of the LNA as drawn on commit 43c8eb3.
 
 .. image:: images/mixer_schematic.png
 
-Schematic of the mixer.
+Schematic of the mixer as drawn on commit 43c8eb3.
 
 Open rows
 ---------
 
-These rows are not met yet and are listed in ``signoff/pending``. Each figure is the best one measured so far.
+These items are listed in ``signoff/pending``. The first two are the rows that failed in run C and keep lnc at SIGNOFF OPEN. The others are misses against the aims of the crossings run on commit 247e597 (``make crossings``, ``doc/crossings.rst``), which ran the extracted core at 46 points outside the four corners. Its nominal circuit is that of commit 400a518, and only the low-power resistor differs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 56
+   :widths: 30 20 50
 
-   * - row
+   * - row or point
      - best figure
      - state
-   * - ``iip3_lna`` (limit -12 dBm)
-     - -12.46 dBm at ss_cold, E, run B
-     - The constant-gm bias of run B ran at 60 % of its typical current there and the output pair clipped. On the schematic of commit 109b462 the zero-TC bias gives -10.98 dBm at ss_cold, and the row stays listed until an extracted run meets it (``doc/failures.rst``).
-   * - S11 at ff, 85 C, 1.62 V, high R and C (limit -9 dB)
-     - -7.12 dB, E, crossings run
-     - A crossing outside the four corners, from ``make crossings`` (``doc/crossings.rst``). The input resistance there was near 230 ohm. The centred LNA of commit 109b462 keeps the input stage's gain at least 13.0 at every grid point in hand runs, and the crossing has not been rerun on it.
-   * - LNA noise figure at the same crossing (limit 5 dB)
-     - 5.05 dB, E, crossings run
-     - Same cause as the S11 at this crossing.
+   * - ``active_current_low_power`` (limit 5.22 mA)
+     - 7.11 mA at tt, E, run C
+     - The row's 5.22 mA is 70 % of the nominal current at tt as it stood when the row was written, and the nominal is 8.08 mA in run C. The input stage keeps its current in every setting, as the setting requires, and even with the output pair almost off the supply current stays above the limit (``doc/failures.rst``, section Low-power setting, which records three R_L lengths).
+   * - ``iip3_high_linearity`` (limit -5 dBm)
+     - -9.18 dBm at tt, E, run C
+     - No figure at ss_cold, because the IM3 slope there was 3.52 dB/dB, outside the 2.5 to 3.5 that the measurement accepts. Only the output pair scales in this setting, and the intercept is set by the replica's linear range and the loop gain. On the schematic of commit 247e597, RH at 1, 0.5 and 0.2 um gave -10.00, -9.98 and -9.97 dBm (``doc/failures.rst``, section High-linearity intercept).
+   * - S11 at 85 C, 1.62 V, high R and C (aim -10 dB)
+     - -9.97, -9.76 and -9.55 dB at tt, ss and sf, crossings run
+     - The specification's -9 dB is met. The input stage's gain A is lowest at the hot points, and high R raises R_F and R_DEG, so the input resistance sits at the top of its spread.
+   * - LNA noise figure at the same points (aim 4.8 dB)
+     - 4.86 and 4.81 dB at ss and sf, crossings run
+     - The specification's 5 dB is met. These are the points where the input stage's g_m is lowest.
+   * - VDDA current at ff, -40 C, 1.98 V, low R and C (limit 10 mA at the locked corners)
+     - 10.16 mA, crossings run
+     - The input stage's 2.4 bias units, raised for the noise figure at ss_hot, run above their ff_hot current in the cold.
+   * - LNA IIP3 at -40 C, 1.62 V (aim -11 dBm)
+     - no figure at tt, ss, ff, sf and fs with low R and C, nor at fs with high R and C, crossings run
+     - The IM3 slope is 3.52 to 3.80 dB/dB between the bench's fixed -33 and -27 dBm tones, outside the 2.5 to 3.5 that the measurement accepts, because the higher level reaches past the LNA's weakly nonlinear range where the input stage runs hottest. The aim is therefore unjudged at those points. The cold points with high R and C give -10.38 to -10.90 dBm.
+
+``signoff/pending`` also lists three items that no row judges, each with its reason: the low-power setting does not cut the LO drive (``lo_drive_cut``), the mixer's extraction still counts the metal overlap inside its MIMs (``mixer_mim_overlap``), and the output pair's current at ss_cold sits just under its aim of 80 % of the tt current (``output_pair_current_ss_cold``).
