@@ -236,7 +236,7 @@ The pictures are made by `make images` (`tools/layout_png.py`, KLayout) from the
 
 ## CPU time
 
-Run C (`signoff run signoff/lnc.toml` on commit 400a518) took 14 min 11 s on eight cores, with 96 min of CPU: its spec check 740 s and its four faults 109 s. `tests/run` takes about 16 s, and `signoff/lna.toml` and `signoff/mixer.toml` under a minute each beside it, so a whole `.ci/run` takes about 16 minutes on an idle eight-core machine. The table gives each bench's ngspice time in run C, from the run folder's first and last file, with up to eight runs sharing eight cores, so each is close to its CPU time.
+Run C (`signoff run signoff/lnc.toml` on commit 400a518) took 14 min 11 s on eight cores, with 96 min of CPU: its spec check 740 s and its four faults 109 s. The whole `.ci/run` in a clean clone of commit 8c887eb with an empty HOME took 19 min 53 s on eight cores with 138 min of CPU, with the three configurations side by side (lnc's spec check 1033 s, `mixer.toml`'s conversion bench 348 s). It printed 111 tests passed, SIGNOFF PASS for `lna` and `mixer`, and SIGNOFF OPEN for `lnc` with the same figures as run C in every row. The table gives each bench's ngspice time in run C, from the run folder's first and last file, with up to eight runs sharing eight cores, so each is close to its CPU time.
 
 | bench | runs | seconds in all | seconds at tt |
 |---|---|---|---|
