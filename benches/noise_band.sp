@@ -42,7 +42,7 @@ ccmp CMP 0 5f
 
 .control
 set wr_singlescale
-* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
 

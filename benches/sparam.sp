@@ -47,7 +47,7 @@ meas ac s11_915_db find s11_db_curve at=915e6
 
 * curve for the datasheet
 set wr_singlescale
-* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
 wrdata s11.dat s11_db_curve

@@ -72,7 +72,7 @@ rref_link_n ref_tester_cn ref_n {fixture == 2 ? 1m : 1T}
 
 .control
 set wr_singlescale
-* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
 

@@ -31,7 +31,7 @@ ikick 0 VBN_ON pwl(0 20u 200n 20u 250n 0)
 
 .control
 set wr_singlescale
-* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
 save v(VBN) v(VBN_ON) v(VBP_ON) i(vdda) i(vdda_on) i(v.xloads.vproben) i(v.xloads_on.vproben) i(v.xloads_on.vprobep)

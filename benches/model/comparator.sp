@@ -18,7 +18,7 @@ xload CMP VSS VSS VDDA VDDA LOADED sky130_fd_sc_hd__buf_2
 
 .control
 set wr_singlescale
-* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
 save v(IFP) v(IFN) v(CMP) v(VDDA) i(vdda)

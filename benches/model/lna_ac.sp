@@ -38,7 +38,7 @@ xmixer_t VDDA_T VSS TOUTP_M TOUTN_M LOP_G LON_G TIFP_I TIFN_I mixer
 
 .control
 set wr_singlescale
-* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
 op

@@ -27,7 +27,7 @@ xmixer VDDA_MIX VSS OUTP_M OUTN_M LOP_G LON_G IFP_I IFN_I mixer
 
 .control
 set wr_singlescale
-* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
 save v(emf) v(port) i(vsensep) i(vsensen)

@@ -26,7 +26,7 @@ xload IFP IFN if_load
 
 .control
 set wr_singlescale
-* print times in full, because a step at a breakpoint can be shorter than the default digits resolve
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
 save i(vdda) i(vdda_if) v(IFP) v(IFN)
