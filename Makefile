@@ -65,12 +65,20 @@ images: $(LAYOUTS)
 schematics:
 	for cell in lna mixer; do tools/schematic_png.py xschem/$$cell.sch doc/images/$${cell}_schematic.png || exit 1; done
 
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_gates.v
 
 # compile the sequencer for d_cosim
 build/rtl/sequencer.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(RTL)
+
+# synthesise the sequencer to sky130_fd_sc_hd for the gate-level benches, and keep the RTL's registers for the reset test
+LIBERTY_TT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+build/rtl/sequencer_gates.v: $(RTL) flow/gates.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	LIBERTY=$(LIBERTY_TT) OUT=$(@D) RTL="$(RTL)" yosys -q -l $(@D)/gates.log -c flow/gates.tcl > /dev/null
+	@test -s $@ || { echo "yosys wrote no $@"; exit 1; }
 
 # measurement tests, then every sign-off configuration side by side, each line tagged with its name
 test: all
@@ -104,6 +112,11 @@ flow:
 .PHONY: records
 records: all
 	tools/records.py
+
+# model parameters at the four corners for the logic testbench, written to model/corners.svh
+.PHONY: model-corners
+model-corners: all
+	tools/model_corners.py
 
 # datasheet curves from the benches at tt and the model records
 PLOT_BENCHES := sparam noise_band wakeup selftest

@@ -17,11 +17,24 @@ VCM CM 0 0.7
 
 xbias VDDA VSS EN ISET1 ISET0 VBP VBN SEL_B SEL_C bias
 
-* Sweep -300 mV to +300 mV and back, split between the inputs
-VRAMPP RAMPP CM PWL(0 -0.15 1u -0.15 11u 0.15 21u -0.15)
-VRAMPN RAMPN CM PWL(0 0.15 1u 0.15 11u -0.15 21u 0.15)
-RSP RAMPP IFP 1k
-RSN RAMPN IFN 1k
+* Sweep -300 mV to +300 mV and back, split between the inputs, at 0.7 V common mode
+VRAMPP RAMPP CMS PWL(0 -0.15 1u -0.15 11u 0.15 21u -0.15 21.5u 0)
+VRAMPN RAMPN CMS PWL(0 0.15 1u 0.15 11u -0.15 21u 0.15 21.5u 0)
+
+* Then a 1 MHz sine from 22 us whose peak grows 2 % a period, from 150 mV to about 490 mV
+.param sine_start=22u growth={-ln(1.02) * 1meg}
+VSINEP SINEP RAMPP sin(0 75m 1meg {sine_start} {growth})
+VSINEN SINEN RAMPN sin(0 -75m 1meg {sine_start} {growth})
+RSP SINEP IFP 1k
+RSN SINEN IFN 1k
+
+* Move the common mode to the corner's parked IF common mode for the sine. The table comes from the
+* parked bench (if_cm_v) and is keyed by supply and temperature. Any other corner gets 0 V, which the
+* control block refuses.
+BCMS CMS CM V = time < 21.75u ? 0 : (abs(vdd - 1.8) < 1m && abs(temper - 27) < 0.5 ? 0.025
++ : abs(vdd - 1.62) < 1m && abs(temper + 40) < 0.5 ? -0.168
++ : abs(vdd - 1.62) < 1m && abs(temper - 85) < 0.5 ? -0.117
++ : abs(vdd - 1.98) < 1m && abs(temper - 85) < 0.5 ? 0.225 : -0.7)
 xcmp VDDC VSS IFP IFN CMP EN VBP VBN comparator
 xload CMP VSS VSS VDDA VDDA LOADED sky130_fd_sc_hd__buf_2
 
@@ -44,8 +57,25 @@ xleak VDDL VSS IFP_HOLD IFN_HOLD CMP_LEAK ENLOW VDDL VSS comparator
 xloadleak CMP_LEAK VSS VSS VDDA VDDA LOADED_LEAK sky130_fd_sc_hd__buf_2
 
 .control
-echo "comparator: bias start-up, then a 20 us differential sweep"
-tran 2n 21u uic
+echo "comparator: bias start-up, a 20 us differential sweep, then the growing 1 MHz sine"
+set wr_singlescale
+* print the scale in full, because ten digits can give two time steps at a breakpoint the same time
+set numdgt=16
+set wr_vecnames
+save v(ifp) v(ifn) v(cmp) v(vdda) v(cm) v(cms) v(cmp_dead) v(cmp_off) v(cmp_leak) i(vddc) i(vddl)
+tran 2n 82u 0 10n uic
+
+* Write the sine for the post step when the common mode came from the table
+let if_cm = -1
+meas tran if_cm avg v(cms) from=30u to=82u
+if if_cm > 0.1
+  let drive = v(ifp) - v(ifn)
+  let level = v(cmp) / v(vdda)
+  wrdata comparator.dat drive level
+  print if_cm
+else
+  echo "comparator: no parked IF common mode for this supply and temperature, no sine data written"
+end
 
 * Find the trip points where CMP crosses VDDA/2
 let vdiff = (v(ifp) - v(ifn)) * 1000
@@ -56,7 +86,7 @@ meas tran trip_rise find vdiff when level=0.5 rise=1 from=1u
 meas tran trip_fall find vdiff when level=0.5 fall=1 from=11u
 
 * Count CMP edges during the sweep
-let high = (level gt 0.5) * (time gt 1u)
+let high = (level gt 0.5) * (time gt 1u) * (time lt 21u)
 let points = length(high)
 let steps = high[1,points-1] - high[0,points-2]
 let rises = mean(steps gt 0.5) * (points - 1)

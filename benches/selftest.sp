@@ -42,13 +42,17 @@ viset0 ISET0 0 {iset0*vdd}
 vstart START 0 pulse(0 {vccd} 31.1u 100p 100p 1u 1)
 vrst RST_N 0 pulse(0 {vccd} 0.5u 100p 100p 1 1)
 vclk CLK 0 pulse(0 {vccd} 0 100p 100p {0.5/16.3meg - 100p} {1/16.3meg})
-vsync SYNC 0 pulse(0 {vccd} {0.25u - 50p} 100p 100p {0.5u - 100p} 1u)
+
+* SYNC delay against the tone, positive when late, which the SYNC copies of this deck change
+.param sync_shift=0
+.csparam sync_shift={sync_shift}
+vsync SYNC 0 pulse(0 {vccd} {0.25u - 50p + sync_shift} 100p 100p {0.5u - 100p} 1u)
 
 * sequencer through d_cosim
 xlogic VCCD VSS CLK RST_N START SYNC CMP PARK PARK_STATE DONE PASS FAIL selftest_logic
 
 * A run from the control block saves only what is named here.
-.save v(DONE) v(PASS) v(FAIL) v(IFP) v(IFN) v(CMP) v(PARK_STATE) v(VCCD) i(vdda)
+.save v(DONE) v(PASS) v(FAIL) v(IFP) v(IFN) v(CMP) v(PARK_STATE) v(VCCD) v(SYNC) i(vdda)
 .tran 1n 42.2u
 
 * Run once from the control block and quit, because batch mode would run the deck a second time
@@ -60,7 +64,8 @@ set wr_singlescale
 set numdgt=16
 set wr_vecnames
 let ifd = v(ifp) - v(ifn)
-wrdata selftest.dat ifd v(cmp) v(park_state) v(done) v(pass) v(fail)
+let shift = 0 * time + sync_shift
+wrdata selftest.dat ifd v(cmp) v(park_state) v(done) v(pass) v(fail) v(sync) v(vccd) shift
 
 * read the flags after the sequence ends near 41.2 us
 meas tran done_v find v(done) at=42u

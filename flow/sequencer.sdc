@@ -1,8 +1,7 @@
 # Sequencer constraints
 
-# Clock the core at 40 ns
-# The tester clock is 16.3 MHz (61.35 ns), and a round 40 ns keeps about a third of that period spare.
-set period 40.0
+# Clock the core at 20 ns, the period of the fastest tester clock (50 MHz)
+set period 20.0
 create_clock -name clk -period $period [get_ports CLK]
 
 # Budget a fifth of the period at the ports

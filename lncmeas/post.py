@@ -8,6 +8,7 @@ import numpy as np
 
 from .common import MeasurementError, time_average
 from .linearity import available_dbm, iip3
+from .pulse import pulse_at_amplitude, pulses_from_edges, trip_peak
 from .rf import T0, dsb_nf_db, noise_shares, thermal_noise_sq
 from .settling import settling_time
 from .spectrum import tone
@@ -37,6 +38,14 @@ NOISE_FRONT_END = ".xlna."
 SETTING_STEPS = ("high_linearity", "low_power")
 SETTING_FINAL_WINDOW = 500e-9
 CMP_LEVEL = 0.5
+
+# Smallest parked IF peak of each corner in mV, from the selftest bench of run C (extracted core)
+PARKED_PEAK_MV = {"tt": 463.0, "ss_cold": 447.0, "ss_hot": 410.0, "ff_hot": 426.0}
+SINE_START = 22e-6
+
+# Self-test checking spans in state A and state B, as the selftest deck's measures take them
+SELFTEST_SPANS = {"a": (33e-6, 36e-6, +1), "b": (38e-6, 41e-6, -1)}
+SYNC_LEVEL = 0.5
 
 STABILITY_STEP = 1e-9
 STABILITY_PLATEAU = (1e-9, 4e-9)
@@ -135,6 +144,79 @@ def setting_change(folder, options):
 
     return [("t_setting_ns", max(value for _, value in figures)), *figures,
             ("setting_settled", float(settled)), ("cmp_edges", float(cmp_edges))]
+
+
+def comparator(folder, options):
+    """Dynamic threshold and pulse position from comparator.dat (drive, and level as a share of VDDA).
+
+    The drive is the differential input, a 1 MHz sine from --start whose
+    peak grows from period to period. v_trip_1mhz_mv is the smallest peak
+    that takes the level through one half. pulse_start_ns and pulse_end_ns
+    are the crossings of one half from the positive peak of the period
+    whose peak is nearest the corner's smallest parked IF peak
+    (SIGNOFF_CORNER, or --corner).
+    """
+    corner = options.corner or os.environ.get("SIGNOFF_CORNER")
+    if corner not in PARKED_PEAK_MV:
+        raise MeasurementError(f"no parked IF peak for corner {corner!r} (known: {', '.join(PARKED_PEAK_MV)})")
+    data = _read(folder, "comparator.dat", ("drive", "level"))
+    start = SINE_START if options.start is None else options.start
+    inside = data["time"] >= start
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"comparator.dat holds no data after {start:.6g} s")
+    time, drive, level = data["time"][inside], data["drive"][inside], data["level"][inside]
+
+    trip = trip_peak(time, drive, level, CMP_LEVEL)
+    amplitude = 1e-3 * PARKED_PEAK_MV[corner]
+    begin, end = pulse_at_amplitude(time, drive, level, CMP_LEVEL, amplitude)
+    _progress(f"comparator: trips at a {1e3 * trip:.1f} mV peak, {trip / amplitude:.3f} of the parked peak at {corner}")
+    return [("v_trip_1mhz_mv", 1e3 * trip), ("v_trip_share", trip / amplitude),
+            ("pulse_start_ns", 1e9 * begin), ("pulse_end_ns", 1e9 * end)]
+
+
+def selftest(folder, options):
+    """CMP's pulses against the SYNC edges in each parked state, from selftest.dat (cmp, sync, vccd, shift).
+
+    In state A each pulse must sit at a rising SYNC edge and in state B at
+    a falling one, over the checking spans of SELFTEST_SPANS. The figures
+    are the earliest start and the latest end over the span, in ns from the
+    nominal edge, which lies shift (the run's SYNC delay against the tone)
+    before the edge that the run drew. Each pulse belongs to the nominal
+    edge nearest its rise. A state whose CMP does not pulse cleanly, as
+    under a dead bias or an open switch, gives no figures for that state
+    and is reported. A missing or garbled file is an error.
+    """
+    data = _read(folder, "selftest.dat", ("cmp", "sync", "vccd", "shift"))
+    time = data["time"]
+    supply = float(np.median(data["vccd"]))
+    if not supply > 0:
+        raise MeasurementError("VCCD is not positive")
+    shift = float(data["shift"][0])
+    if np.any(data["shift"] != shift):
+        raise MeasurementError("the SYNC shift column is not constant")
+    figures = []
+    for state, (begin, end, direction) in SELFTEST_SPANS.items():
+        if not time[0] <= begin < end <= time[-1]:
+            raise MeasurementError(f"the state {state.upper()} span {begin:.6g} to {end:.6g} s lies outside the data")
+        inside = (time >= begin) & (time <= end)
+        # Take each pulse to its nominal edge, because a late SYNC can bring the other edge nearer to the rise.
+        nominal = np.interp(time[inside] + shift, time, data["sync"])
+        try:
+            found = pulses_from_edges(time[inside], nominal, data["cmp"][inside],
+                                      CMP_LEVEL * supply, SYNC_LEVEL * supply)
+        except MeasurementError as error:
+            _progress(f"selftest: state {state.upper()}: {error}, no pulse figures")
+            continue
+        wrong = [pulse for pulse in found if pulse[1] != direction]
+        if not found or wrong:
+            _progress(f"selftest: state {state.upper()}: {len(found)} pulses, {len(wrong)} at the wrong SYNC edge, "
+                      "no pulse figures")
+            continue
+        starts = [pulse[2] for pulse in found]
+        ends = [pulse[3] for pulse in found]
+        _progress(f"selftest: state {state.upper()}: {len(found)} pulses")
+        figures += [(f"pulse_start_{state}_ns", 1e9 * min(starts)), (f"pulse_end_{state}_ns", 1e9 * max(ends))]
+    return figures
 
 
 def _conversion_gain(name, data, start):
@@ -272,7 +354,8 @@ def _noise_point(folder, name, freq):
 
 
 BENCHES = {"conversion": conversion, "iip3": intermodulation, "noise": noise, "wakeup": wakeup,
-           "stability": stability, "setting_change": setting_change}
+           "stability": stability, "setting_change": setting_change, "comparator": comparator,
+           "selftest": selftest}
 
 
 def _read(folder, name, columns):
@@ -292,11 +375,13 @@ def main(arguments=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--file", help="data file of the conversion bench (default conversion.dat)")
     parser.add_argument("--start", type=float,
-                        help="start of the conversion window in seconds (default 1 us before the end)")
+                        help="start of the conversion window in seconds (default 1 us before the end), "
+                             "or of the comparator's sine (default 22 us)")
     parser.add_argument("--enable", type=float, default=100e-9,
                         help="time of the enable edge in wake.dat (default 100 ns)")
     parser.add_argument("--step", type=float, default=300e-9,
                         help="time of the setting change in setting_SETTING.dat (default 300 ns)")
+    parser.add_argument("--corner", help="corner of the comparator's parked peak (default $SIGNOFF_CORNER)")
     options = parser.parse_args(arguments)
 
     folder = options.dir or os.environ.get("SIGNOFF_DIR")

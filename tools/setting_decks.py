@@ -47,6 +47,15 @@ LO_RUNNING = {
 }
 
 
+# The self-test with the tester's SYNC late and early against the tone, by the most that the
+# sequencer must tolerate
+SYNC_SHIFTS = {
+    "late": "100n",
+    "early": "-100n",
+}
+SYNC_NOMINAL = ".param sync_shift=0"
+
+
 class DeckError(ValueError):
     """A nominal deck that lacks a line its copy must change."""
 
@@ -91,6 +100,9 @@ def decks():
                 replacements.update(iip3_lines(setting))
             found[f"{bench}_{setting}.sp"] = (f"benches/{bench}.sp", f"{SETTINGS[setting][2]} setting", replacements)
     found["setting_change_lo.sp"] = ("benches/setting_change.sp", "LO running", dict(LO_RUNNING))
+    for name, shift in SYNC_SHIFTS.items():
+        found[f"selftest_sync_{name}.sp"] = ("benches/selftest.sp", f"SYNC 100 ns {name}",
+                                             {SYNC_NOMINAL: f".param sync_shift={shift}"})
     return found
 
 

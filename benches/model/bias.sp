@@ -16,16 +16,20 @@ cvbp VBP VSS 100f
 cvbn VBN VSS 100f
 .ends
 
+* bias-current setting
+viset1 ISET1 0 {iset1*vdd}
+viset0 ISET0 0 {iset0*vdd}
+
 * powered down, then enabled at t_enable
 ven en_drive 0 pwl(0 0 {t_enable} 0 {t_enable + 100p} {vdd})
 ren en_drive EN 100
-xbias VDDA VSS EN VSS VDDA VBP VBN SEL_B SEL_C bias
+xbias VDDA VSS EN ISET1 ISET0 VBP VBN SEL_B SEL_C bias
 xloads VDDA VSS VBP VBN bias_loads
 
 * Kick the enabled copy with 20 uA into VBN for its first 200 ns, because a bias whose start-up is broken
 * also has the zero-current state, and the enabled-start parameters are those of a bias that runs.
 vdda_on VDDA_ON 0 {vdd}
-xbias_on VDDA_ON VSS VDDA_ON VSS VDDA_ON VBP_ON VBN_ON SEL_B_ON SEL_C_ON bias
+xbias_on VDDA_ON VSS VDDA_ON ISET1 ISET0 VBP_ON VBN_ON SEL_B_ON SEL_C_ON bias
 xloads_on VDDA_ON VSS VBP_ON VBN_ON bias_loads
 ikick 0 VBN_ON pwl(0 20u 200n 20u 250n 0)
 
@@ -34,12 +38,12 @@ set wr_singlescale
 * print the scale in full, because ten digits can give two time steps at a breakpoint the same time
 set numdgt=16
 set wr_vecnames
-save v(VBN) v(VBN_ON) v(VBP_ON) i(vdda) i(vdda_on) i(v.xloads.vproben) i(v.xloads_on.vproben) i(v.xloads_on.vprobep)
+save v(VBN) v(VBN_ON) v(VBP_ON) v(SEL_B_ON) v(SEL_C_ON) i(vdda) i(vdda_on) i(v.xloads.vproben) i(v.xloads_on.vproben) i(v.xloads_on.vprobep)
 tran 1n 4u
 let unit = i(v.xloads.vproben) / 12
 let unit_on = i(v.xloads_on.vproben) / 12
 let idd = -i(vdda)
 let own_on = -i(vdda_on) - i(v.xloads_on.vproben) - i(v.xloads_on.vprobep)
-wrdata bias.dat unit unit_on idd own_on v(VBN) v(VBN_ON) v(VBP_ON)
+wrdata bias.dat unit unit_on idd own_on v(VBN) v(VBN_ON) v(VBP_ON) v(SEL_B_ON) v(SEL_C_ON)
 .endc
 .end

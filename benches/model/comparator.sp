@@ -13,7 +13,9 @@ vrampp RAMPP CM pwl(0 -0.15 1u -0.15 11u 0.15)
 vrampn RAMPN CM pwl(0 0.15 1u 0.15 11u -0.15)
 rsp RAMPP IFP 1k
 rsn RAMPN IFN 1k
-xcmp VDDA VSS IFP IFN CMP EN VBP VBN comparator
+
+* comparator, its nets placed by name from the cell's .subckt line by the model bench
+$COMPARATOR
 xload CMP VSS VSS VDDA VDDA LOADED sky130_fd_sc_hd__buf_2
 
 .control

@@ -3,6 +3,10 @@
 * supplies and bias at the enabled-start values
 vdda VDDA 0 {vdd}
 vss VSS 0 0
+
+* setting lines as the enabled bias drives them
+vsel_b SEL_B 0 {sel_b}
+vsel_c SEL_C 0 {sel_c}
 vvbn VBN 0 {vbn}
 vdda_mix VDDA_MIX 0 {vdd}
 
@@ -15,7 +19,7 @@ vrf emf 0 dc 0 ac 1
 rport emf port 50
 xbalun port RFP RFN balun
 xpins VSS RFP RFN pin_loads
-xlna VDDA VSS RFP RFN OUTP OUTN VBN VDDA VSS lna
+xlna VDDA VSS RFP RFN OUTP OUTN VBN SEL_B SEL_C lna
 vsensep OUTP OUTP_M 0
 vsensen OUTN OUTN_M 0
 xroute VSS OUTP_M OUTN_M core_route
@@ -30,7 +34,7 @@ cboardp board_p PINP 10n
 cboardn board_n PINN 10n
 vdda_t VDDA_T 0 {vdd}
 xpins_t VSS PINP PINN pin_loads
-xlna_t VDDA_T VSS PINP PINN TOUTP TOUTN VBN VDDA_T VSS lna
+xlna_t VDDA_T VSS PINP PINN TOUTP TOUTN VBN SEL_B SEL_C lna
 vsensep_t TOUTP TOUTP_M 0
 vsensen_t TOUTN TOUTN_M 0
 xroute_t VSS TOUTP_M TOUTN_M core_route

@@ -7,6 +7,10 @@
 vdda VDDA 0 {vdd}
 vdda_mix VDDA_MIX 0 {vdd}
 vss VSS 0 0
+
+* setting lines as the enabled bias drives them
+vsel_b SEL_B 0 {sel_b}
+vsel_c SEL_C 0 {sel_c}
 vvbn VBN 0 {vbn}
 
 * switches parked, the LNA's load in either LO phase
@@ -19,7 +23,7 @@ vrf2 mid 0 dc 0 sin(0 {tone_emf} 925e6)
 rport emf port 50
 xbalun port RFP RFN balun
 xpins VSS RFP RFN pin_loads
-xlna VDDA VSS RFP RFN OUTP OUTN VBN VDDA VSS lna
+xlna VDDA VSS RFP RFN OUTP OUTN VBN SEL_B SEL_C lna
 vsensep OUTP OUTP_M 0
 vsensen OUTN OUTN_M 0
 xroute VSS OUTP_M OUTN_M core_route
