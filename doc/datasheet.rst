@@ -74,7 +74,7 @@ Pins
    * - CLK
      - input
      - VCCD
-     - Sequencer clock from the tester, 16.3 MHz.
+     - Sequencer clock from the tester, 10 to 50 MHz, not locked to SYNC.
    * - RST_N
      - input
      - VCCD
@@ -82,11 +82,11 @@ Pins
    * - START
      - input
      - VCCD
-     - A rising edge starts the self-test, or restarts it.
+     - High for at least 2 CLK periods starts the self-test, or restarts it. START must be seen low before the next test.
    * - SYNC
      - input
      - VCCD
-     - 1 MHz square wave from the tester that rises at each positive peak of the test tone on RFP.
+     - 1 MHz square wave from the tester that rises within 100 ns of each positive peak of the test tone on RFP.
    * - CMP
      - input
      - VCCD
@@ -560,24 +560,66 @@ When EN rises with the LO running, the bias current settles within 1 % in 157, 3
 Self-test
 ---------
 
-The self-test checks the LNA, mixer, IF buffer, bias and comparator in production with a low-frequency tone. The sequencer parks the mixer switches in each state in turn, so the LNA's output current reaches the IF without commutation, and the comparator reports the sign of the IF against its threshold. In run C at tt the parked IF peak is 463 mV in state A and 463 mV in state B, and the comparator threshold V_TH is 172.6 mV.
+The self-test checks the LNA, mixer, IF buffer, bias and comparator in production with a low-frequency tone. The sequencer parks the mixer switches in each state in turn, so the LNA's output current reaches the IF without commutation, and the comparator reports the sign of the IF against its threshold. In state A CMP is a pulse about each positive peak of the tone, and in state B about each negative peak. The sequencer checks the pulse against SYNC with windows placed at fixed fractions of the SYNC period, which it counts in CLK periods.
 
 The tester provides:
 
 - on each RF pin, a 1 MHz tone from 50 ohm through a 10 nF load-board capacitor, with an EMF of 20 mV peak on each side in antiphase, so that 20 mV peak differential reaches matched pins
-- SYNC, a 1 MHz square wave on VCCD that rises at each positive peak of the tone's EMF on RFP
-- CLK at 16.3 MHz from its own oscillator, not locked to SYNC
+- SYNC, a 1 MHz square wave on VCCD that rises within 100 ns of each positive peak of the tone's EMF on RFP
+- CLK from 10 to 50 MHz from its own oscillator, not locked to SYNC
 - 0 V on LOP and LON, because no LO is needed
 
 Run the test as follows:
 
 1. Power VDDA and VCCD, hold RST_N low, and then release it.
 2. Set the nominal setting (ISET1 low, ISET0 high), raise EN and wait at least 30 us before START, so that the 10 nF capacitors, which start empty, charge through the pins to the LNA's input common mode.
-3. Raise START. The sequencer asserts PARK and parks the switches in state A.
-4. The sequencer discards one SYNC period after each state change and then checks four SYNC periods in each state, state A first and state B next. In the 250 ns after the SYNC edge at which CMP should be high it must be seen high at some CLK edge, and in the 250 ns after the other edge it must be low at every CLK edge. In state A CMP should be high after SYNC rises, and in state B after SYNC falls.
-5. About 10 us after START, the sequencer releases PARK and sets DONE. Read PASS and FAIL once DONE is high. A good part gives PASS high and FAIL low.
+3. Raise START for at least 2 CLK periods. The sequencer asserts PARK and parks the switches in state A.
+4. The sequencer counts the CLK periods N of the first whole SYNC period and discards that period. It then checks four SYNC periods in state A and four in state B. In each period a low window in the gap between two pulses must see CMP low at every CLK edge, and a high window about the SYNC edge at which CMP pulses must see it high at one CLK edge at least. In state A CMP pulses about the SYNC rise, and in state B about the SYNC fall.
+5. DONE rises at most 10.75 SYNC periods plus 8 CLK periods after START (10.2 to 10.9 us in the logic bench), and the sequencer releases PARK. Read PASS and FAIL once DONE is high. A good part gives PASS high and FAIL low.
 
-PASS needs all sixteen windows to match, and an unknown CMP counts as a mismatch. A dead bias holds CMP low, and an open mixer switch holds CMP high through one state's low windows, so both set FAIL. With the run C figures at tt, the parked peak must fall by about 8.6 dB before it reaches V_TH, so a smaller loss of parked gain is not caught. The model's default parameters in the logic bench come from the ``make records`` run on commit 68c911c and put that point near 6.6 dB, so a parked gain halved in one state still ends with PASS in that bench. Over the 16 mismatch samples of run C at tt, V_TH stays within 162.4 to 182.9 mV at three sigma and the larger parked offset is at most 12.4 mV. If SYNC is missing, a watchdog ends the test 512 CLK periods after START (31.4 us at 16.3 MHz) with DONE and FAIL high and releases PARK. A new rising edge on START clears the flags and restarts the test. Never change ISET1 or ISET0 during the test, because a change moves the pins' common mode on a scale of 10 us.
+The tester's limits are given below. Each is shown by the cases of the logic bench that ``doc/selftest_timing.rst`` names, at RTL and on the synthesised netlist. The SYNC skew is also shown by the whole converter's self-test with SYNC 100 ns late and early at every corner (rows ``selftest_sync_late`` and ``selftest_sync_early``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - condition
+     - limit or behaviour
+   * - CLK
+     - 10 to 50 MHz, not locked to SYNC
+   * - SYNC against the tone
+     - up to 100 ns early or late against the positive peak of the tone's EMF on RFP
+   * - SYNC period
+     - 6 to 64 CLK periods, and each later period within 2 CLK periods of the first, or else DONE and FAIL
+   * - SYNC glitch
+     - a pulse or a drop shorter than 2 CLK periods (40 ns at 50 MHz) is ignored, and a longer one ends the test with FAIL
+   * - missing SYNC edge
+     - DONE and FAIL about 4 CLK periods after the edge was due
+   * - no SYNC
+     - DONE and FAIL 1024 CLK periods after START (20.5 us at 50 MHz, 102 us at 10 MHz), and PARK released
+   * - START width
+     - at least 2 CLK periods high (a 30 ns START at 50 MHz is taken)
+   * - START held high
+     - one test only. A new test needs START low for at least 2 CLK periods, then high.
+   * - START during a test
+     - restarts the test in state A
+   * - RST_N
+     - asynchronous, at any time, even with START held. Every output is low while RST_N is low, and after its release a START still held starts no test until it has been seen low.
+   * - EN to START
+     - at least 30 us, for the 10 nF load-board capacitors to charge
+   * - bias-current setting
+     - nominal (ISET1 low, ISET0 high), unchanged during the test, because a change moves the pins' common mode on a scale of 10 us
+
+PASS needs all sixteen windows to match. A dead bias holds CMP low through every high window, and an open mixer switch raises the IF by its load drop in one state, which holds CMP high through that state's low windows, so both set FAIL. An undefined CMP level is settled to 0 or 1 at each sample by the sequencer's first synchroniser flop. A random CMP passes with a probability under 1 in 256, because every sample of the eight low windows must be low.
+
+The comparator's dynamic threshold, the smallest 1 MHz parked peak that trips it, is 197.0, 205.0, 197.0 and 189.3 mV at tt, ss_cold, ss_hot and ff_hot, 0.43 to 0.48 of the smallest parked peak of run C (463, 447, 410 and 426 mV). CMP's pulse runs from -189 to -175 ns before the SYNC edge to +178 to +188 ns after it at the four corners. Both come from the ``comparator`` and ``parked`` benches of ``doc/comparator_design.rst``, which also gives the margins over the 16 mismatch samples. The comparator draws 14 to 20 uA.
+
+What the self-test does not check:
+
+- The LO path. The LO inputs are held low and the switches are parked, so neither the LO buffer's drive nor the switches' commutation is exercised.
+- The PMOS half of the input stage, except in part. Its gate is coupled from the pin through C1 and an 8 kohm resistor, a high-pass with its corner near 5 MHz (``doc/lna_design.rst``), so at 1 MHz it passes about a fifth of the pin voltage, and a weak PMOS device changes the parked peak far less than a weak NMOS device. The parked IF leads the tone by 21.8 to 23.7 ns at the four corners (``parked`` bench).
+- A small loss of parked gain. A loss is caught once the parked peak falls below the dynamic threshold. At the nominal figures that takes 7.4, 6.8, 6.4 and 7.0 dB at tt, ss_cold, ss_hot and ff_hot. With three sigma of threshold and parked offset together (34 mV), a loss under 5.0 dB can pass at every corner, and a loss over 9.1 dB fails at every corner.
+- Noise figure, linearity and the RF match, which need RF instruments.
 
 The curve ``selftest.png`` below shows a passing run at tt on an older circuit (see Curves).
 

@@ -41,6 +41,7 @@ SINE_GROWTH = 1.02
 SINE_START_SHARE = 0.2
 UNTRIPPED_SHARE = 1.25
 CMP_LEVEL = 0.5
+RAMP_TOP = 11e-6
 COMPARATOR_NETS = ("VDDA", "VSS", "IFP", "IFN", "CMP", "EN", "VBP", "VBN")
 
 SETTINGS = {"01": "nominal", "00": "low_power", "10": "high_linearity", "11": "high_linearity"}
@@ -189,20 +190,24 @@ def envelope(time, value, freq, span, step, smooth=False):
         2.0 * np.abs(kept)
 
 
-def comparator_timing(time, drive, cmp, amplitude, freq=TONE_HZ, level=CMP_LEVEL):
+def comparator_timing(time, drive, cmp, amplitude, hysteresis, freq=TONE_HZ, level=CMP_LEVEL):
     """Return (V_TRIP, rise delay, fall delay, peak timed at) of a comparator on a sine whose peak grows.
 
-    V_TRIP is the smallest peak that trips it. The delays are timed at the
-    period that peaks at amplitude, or at 1.25 V_TRIP where amplitude does
-    not trip it. The sine crosses V_TRIP t_half = acos(V_TRIP / A) /
-    (2 pi freq) before and after its peak A, so the pulse's start and end
-    from the peak give rise = start + t_half and fall = end - t_half.
+    V_TRIP is the smallest peak that trips it, and the output falls again
+    when the drive falls through V_TRIP - hysteresis. The delays are timed
+    at the period that peaks at amplitude, or at 1.25 V_TRIP where
+    amplitude does not trip it. A sine of peak A crosses a level V at
+    acos(V / A) / (2 pi freq) before and after its peak, so the pulse's
+    start and end from the peak give the rise delay from the crossing of
+    V_TRIP and the fall delay from the crossing of V_TRIP - hysteresis.
     """
     v_trip = trip_peak(time, drive, cmp, level)
+    if not 0.0 <= hysteresis < v_trip:
+        raise MeasurementError(f"hysteresis {hysteresis!r} V is not between 0 and V_TRIP ({v_trip:.6g} V)")
     timed_at = amplitude if v_trip < amplitude else UNTRIPPED_SHARE * v_trip
     start, end = pulse_at_amplitude(time, drive, cmp, level, timed_at)
-    half = math.acos(v_trip / timed_at) / (2.0 * math.pi * freq)
-    rise, fall = start + half, end - half
+    rise = start + math.acos(v_trip / timed_at) / (2.0 * math.pi * freq)
+    fall = end - math.acos((v_trip - hysteresis) / timed_at) / (2.0 * math.pi * freq)
     if not rise >= 0 or not fall >= 0:
         raise MeasurementError(f"the pulse from {start:.6g} to {end:.6g} s gives a delay below zero")
     return v_trip, rise, fall, timed_at
@@ -528,6 +533,8 @@ def chain_parameters(runner, params, notes):
     compare = runner.data("comparator.dat", ("vdiff", "level", "idd_cmp"))
     trip = crossing(compare["time"], compare["level"], CMP_LEVEL, 1e-6)
     params["V_TH"] = float(np.interp(trip, compare["time"], compare["vdiff"]))
+    release = crossing(compare["time"], compare["level"], CMP_LEVEL, RAMP_TOP)
+    params["V_HYST"] = params["V_TH"] - float(np.interp(release, compare["time"], compare["vdiff"]))
     idd_on += time_average(compare["time"], compare["idd_cmp"], 1e-6, 11e-6)
 
     # comparator on a growing 1 MHz sine, timed at the model's own parked peak
@@ -536,7 +543,8 @@ def chain_parameters(runner, params, notes):
                {"vbn": vbn, "vbp": vbp, "if_cm": if_cm, "peak_start": SINE_START_SHARE * amplitude,
                 "growth": TONE_HZ * math.log(SINE_GROWTH)}, models=(), outputs=("comparator_sine.dat",))
     sine = runner.data("comparator_sine.dat", ("vdiff", "level"))
-    v_trip, rise, fall, timed_at = comparator_timing(sine["time"], sine["vdiff"], sine["level"], amplitude)
+    v_trip, rise, fall, timed_at = comparator_timing(sine["time"], sine["vdiff"], sine["level"], amplitude,
+                                                     params["V_HYST"])
     if timed_at != amplitude:
         _progress(f"model: the parked peak of {1e3 * amplitude:.1f} mV does not trip the comparator "
                   f"({1e3 * v_trip:.1f} mV), so its delays are timed at {1e3 * timed_at:.1f} mV and the "

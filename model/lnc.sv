@@ -29,10 +29,12 @@ module lnc_model #(
     parameter real A_IF = 0.8839,
     parameter real I_HALF = 0.0008841,
 
-    // comparator on a 1 MHz sine, smallest tripping peak and delays from the IF crossing it
+    // comparator on a 1 MHz sine, smallest tripping peak, ramp hysteresis and delays from each crossing
+    // These four are the tt values of make model-corners, because the fall is timed from V_TRIP - V_HYST.
     parameter real V_TRIP = 0.1953,
+    parameter real V_HYST = 0.05968,
     parameter real CMP_RISE_NS = 15.53,
-    parameter real CMP_FALL_NS = 31.38,
+    parameter real CMP_FALL_NS = 8.849,
 
     // comparator's static threshold on a slow ramp, for testbenches that predict from it
     parameter real V_TH = 0.196,
@@ -83,7 +85,7 @@ module lnc_model #(
   real tone_low, tone_high, if_before, crossing_at;
   real rise_due = -1.0, fall_due = -1.0;
   int unsigned rise_id = 0, fall_id = 0;
-  logic cmp_late, cmp_alive;
+  logic cmp_late, cmp_alive, cmp_above;
 
   // Weight a first-order lag over one step
   function automatic real lag_step(input real tau_ns);
@@ -120,6 +122,7 @@ module lnc_model #(
     gain = 0.0;
     tone_low = 0.0;
     cmp_late = 1'b0;
+    cmp_above = 1'b0;
     cmp_alive = bias > 0.5;
   end
 
@@ -172,11 +175,16 @@ module lnc_model #(
     z_load = R_LOAD / $sqrt(1.0 + (2.0 * Pi * IfHz * R_LOAD * C_LOAD) ** 2);
     gain = A_BALUN * G_LNA * shape * lna * ETA * (2.0 / Pi) * z_load * A_IF * follower;
 
-    // comparator edges, each timed from the crossing found between the two steps
-    if ((if_diff > V_TRIP) != (if_before > V_TRIP)) begin
+    // comparator edges, rising through V_TRIP and falling through V_TRIP - V_HYST
+    // Each edge is timed from the crossing found between the two steps.
+    if (!cmp_above && if_diff > V_TRIP) begin
+      cmp_above = 1'b1;
       crossing_at = $realtime - STEP_NS * (1.0 - (V_TRIP - if_before) / (if_diff - if_before));
-      if (if_diff > V_TRIP) schedule_edge(1'b1, crossing_at + CMP_RISE_NS);
-      else schedule_edge(1'b0, crossing_at + CMP_FALL_NS);
+      schedule_edge(1'b1, crossing_at + CMP_RISE_NS);
+    end else if (cmp_above && if_diff < V_TRIP - V_HYST) begin
+      cmp_above = 1'b0;
+      crossing_at = $realtime - STEP_NS * (1.0 - (V_TRIP - V_HYST - if_before) / (if_diff - if_before));
+      schedule_edge(1'b0, crossing_at + CMP_FALL_NS);
     end
     if_before = if_diff;
     cmp_alive = bias > 0.5;

@@ -155,11 +155,16 @@ def test_envelope_of_a_known_tone():
     raises(envelope, time[:100], value[:100], 4e6, 250e-9, 5e-9)
 
 
-def sine_and_comparator(threshold, rise, fall, stop=90e-6, first=0.09, step=1e-9):
-    """A growing 1 MHz sine and an ideal comparator with its own rise and fall delays."""
+def sine_and_comparator(threshold, rise, fall, stop=90e-6, first=0.09, step=1e-9, hysteresis=0.0):
+    """A growing 1 MHz sine and an ideal comparator with its own rise and fall delays and hysteresis."""
     time = np.arange(0.0, stop, step)
     drive = first * 1.02 ** (time * 1e6) * np.sin(2 * np.pi * 1e6 * time)
-    above = drive > threshold
+    above = np.zeros(time.size, dtype=bool)
+    for index in range(1, time.size):
+        if above[index - 1]:
+            above[index] = drive[index] >= threshold - hysteresis
+        else:
+            above[index] = drive[index] > threshold
     rising = time[1:][above[1:] & ~above[:-1]] + rise
     falling = time[1:][~above[1:] & above[:-1]] + fall
     events = sorted([(moment, 1.0) for moment in rising] + [(moment, 0.0) for moment in falling])
@@ -173,23 +178,37 @@ def test_comparator_timing_recovers_threshold_and_delays():
     # unequal delays, so a swapped rise and fall is seen
     time, drive, level = sine_and_comparator(0.2, 150e-9, 40e-9)
     print("comparator timing at a 0.2 V trip with 150 ns rise and 40 ns fall", flush=True)
-    v_trip, rise, fall, timed_at = comparator_timing(time, drive, level, 0.45)
+    v_trip, rise, fall, timed_at = comparator_timing(time, drive, level, 0.45, 0.0)
     assert timed_at == 0.45
     close(v_trip, 0.2, 0.2 * 0.011, "V_TRIP")
     close(rise, 150e-9, 4e-9, "rise delay")
     close(fall, 40e-9, 4e-9, "fall delay")
 
     time, drive, level = sine_and_comparator(0.2, 40e-9, 150e-9)
-    v_trip, rise, fall, _ = comparator_timing(time, drive, level, 0.45)
+    v_trip, rise, fall, _ = comparator_timing(time, drive, level, 0.45, 0.0)
     close(rise, 40e-9, 4e-9, "swapped rise delay")
     close(fall, 150e-9, 4e-9, "swapped fall delay")
+
+
+def test_comparator_timing_with_hysteresis():
+    # the fall is timed from the lower threshold, so a fit that ignores it is off by about 20 ns
+    time, drive, level = sine_and_comparator(0.2, 30e-9, 10e-9, hysteresis=0.06)
+    print("comparator timing at a 0.2 V trip with 60 mV of hysteresis", flush=True)
+    v_trip, rise, fall, _ = comparator_timing(time, drive, level, 0.45, 0.06)
+    close(v_trip, 0.2, 0.2 * 0.011, "V_TRIP")
+    close(rise, 30e-9, 4e-9, "rise delay")
+    close(fall, 10e-9, 4e-9, "fall delay")
+    _, _, fall_without, _ = comparator_timing(time, drive, level, 0.45, 0.0)
+    assert fall_without > fall + 15e-9, f"fall delay {fall_without!r} without hysteresis"
+    raises(comparator_timing, time, drive, level, 0.45, -0.01)
+    raises(comparator_timing, time, drive, level, 0.45, 0.3)
 
 
 def test_comparator_timing_above_the_parked_peak():
     # a parked peak below V_TRIP is timed at 1.25 V_TRIP instead
     time, drive, level = sine_and_comparator(0.2, 150e-9, 40e-9, stop=105e-6, first=0.036)
     print("comparator timing when the parked peak of 0.18 V does not trip a 0.2 V comparator", flush=True)
-    v_trip, rise, fall, timed_at = comparator_timing(time, drive, level, 0.18)
+    v_trip, rise, fall, timed_at = comparator_timing(time, drive, level, 0.18, 0.0)
     close(timed_at, 1.25 * v_trip, 1e-12, "peak timed at")
     close(rise, 150e-9, 4e-9, "rise delay")
     close(fall, 40e-9, 4e-9, "fall delay")
@@ -198,11 +217,11 @@ def test_comparator_timing_above_the_parked_peak():
 def test_comparator_timing_refusals():
     # a trip never reached at 1.25 V_TRIP, no trip at all, and a cmp that is high from the start
     time, drive, level = sine_and_comparator(0.2, 150e-9, 40e-9, stop=80e-6, first=0.045)
-    raises(comparator_timing, time, drive, level, 0.19)
+    raises(comparator_timing, time, drive, level, 0.19, 0.0)
     time, drive, level = sine_and_comparator(0.2, 150e-9, 40e-9)
-    raises(comparator_timing, time, drive, np.zeros(time.size), 0.45)
-    raises(comparator_timing, time, drive, np.ones(time.size), 0.45)
-    raises(comparator_timing, time, drive, level, 2.0)
+    raises(comparator_timing, time, drive, np.zeros(time.size), 0.45, 0.0)
+    raises(comparator_timing, time, drive, np.ones(time.size), 0.45, 0.0)
+    raises(comparator_timing, time, drive, level, 2.0, 0.0)
 
 
 def test_high_pass_corner_from_the_lead():
@@ -350,6 +369,9 @@ def test_model_comparator_delays_and_swallowed_pulse():
     # crossings at -half and +half from the peak, each delayed by its own edge
     close(values["pulse_start_ns"], 1e9 * (-half) + 150.0, 2.0, "pulse start")
     close(values["pulse_end_ns"], 1e9 * half + 40.0, 2.0, "pulse end")
+
+    # with hysteresis down to half the peak the fall comes from the crossing at +T/6
+    close(values["hysteresis_end_ns"], 1e9 / 6e6 + 40.0, 2.0, "pulse end with hysteresis")
 
     # 1 % over V_TRIP is above it for 45 ns, shorter than the 110 ns between the delays, so no pulse
     assert values["near_rises"] == 0, output

@@ -16,7 +16,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 AT_ONCE = 2
 OUTPUT = "model/corners.svh"
 LINE = re.compile(r"^([A-Z][A-Z_0-9]*) = (\S+)$")
-REQUIRED = ("ISET", "PARAM_ISET", "V_TRIP", "CMP_RISE_NS", "CMP_FALL_NS", "V_TH", "PARK_HP_HZ", "G_PARK",
+REQUIRED = ("ISET", "PARAM_ISET", "V_TRIP", "CMP_RISE_NS", "CMP_FALL_NS", "V_HYST", "V_TH", "PARK_HP_HZ", "G_PARK",
             "BIAS_STARTS", "T_BIAS_NS", "TAU_BIAS_NS", "TAU_LNA_NS", "TAU_IF_NS")
 
 

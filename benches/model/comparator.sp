@@ -7,10 +7,10 @@ ven EN 0 {vdd}
 vvbn VBN 0 {vbn}
 vvbp VBP 0 {vbp}
 
-* ramp from -300 mV to +300 mV differential over 10 us, through the follower's output resistance
+* ramp from -300 mV to +300 mV differential over 10 us and back, through the follower's output resistance
 vcm CM 0 {if_cm}
-vrampp RAMPP CM pwl(0 -0.15 1u -0.15 11u 0.15)
-vrampn RAMPN CM pwl(0 0.15 1u 0.15 11u -0.15)
+vrampp RAMPP CM pwl(0 -0.15 1u -0.15 11u 0.15 21u -0.15)
+vrampn RAMPN CM pwl(0 0.15 1u 0.15 11u -0.15 21u 0.15)
 rsp RAMPP IFP 1k
 rsn RAMPN IFN 1k
 
@@ -24,7 +24,7 @@ set wr_singlescale
 set numdgt=16
 set wr_vecnames
 save v(IFP) v(IFN) v(CMP) v(VDDA) i(vdda)
-tran 2n 11u
+tran 2n 21u
 let vdiff = v(IFP) - v(IFN)
 let level = v(CMP) / v(VDDA)
 let idd_cmp = -i(vdda)

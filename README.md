@@ -147,16 +147,16 @@ The VDDA current limit of 10 mA is the specification's at tt and a project row (
 
 #### Self-test threshold
 
-The comparator's threshold is set by a 1 to 20 mirror under its input pair. The table takes V_TH from the `comparator` bench and the parked peaks from the `selftest` bench of run C. The margins use three sigma of threshold and parked offset together from the 16 mismatch samples at tt: V_TH had a sigma of 3.4 mV, and the parked offset 7.6 mV in state A and 6.0 mV in state B, so three sigma together is 25 mV. The worst parked offset over the samples was 12.4 mV. Every margin is to be at least 20 mV for a good part and 40 mV for a silent chain.
+The comparator's threshold is set by a poly resistor between the sources of its input pair, four lengths of the bias resistor, and by a 1 to 2 mirror under the pair (`doc/comparator_design.rst`). The self-test sees its dynamic threshold, the smallest 1 MHz parked peak that trips it, rather than the static V_TH of a slow ramp. The table takes the dynamic threshold from the `comparator` bench (`signoff sim signoff/lnc.toml comparator --corner C --samples 0`, LNA and mixer extracted, working tree on top of commit 45f96b1) and the parked peaks from the `selftest` bench of run C. The margins use three sigma of threshold and parked offset together from the 16 mismatch samples at tt. The dynamic threshold had a sigma of 8.5 mV, and the parked offset 7.6 mV in state A and 6.0 mV in state B in run C, so three sigma together is 34.3 mV. Every margin is to be at least 20 mV for a good part and 40 mV for a silent chain.
 
-| corner | V_TH (mV) | parked peak, state A (mV) | parked peak, state B (mV) | V_TH over the smaller peak | peak - V_TH - 3 sigma (mV) | V_TH - 3 sigma (mV) |
-|---|---|---|---|---|---|---|
-| tt | 173 | 463 | 463 | 0.37 | 265 | 148 |
-| ss_cold | 160 | 450 | 447 | 0.36 | 262 | 135 |
-| ss_hot | 195 | 413 | 410 | 0.47 | 191 | 170 |
-| ff_hot | 186 | 426 | 426 | 0.44 | 215 | 161 |
+| corner | dynamic threshold (mV) | parked peak, smaller state (mV) | threshold over the peak | peak - threshold - 3 sigma (mV) | threshold - 3 sigma (mV) |
+|---|---|---|---|---|---|
+| tt | 197.0 | 463 | 0.43 | 231.7 | 162.7 |
+| ss_cold | 205.0 | 447 | 0.46 | 207.7 | 170.7 |
+| ss_hot | 197.0 | 410 | 0.48 | 178.7 | 162.7 |
+| ff_hot | 189.3 | 426 | 0.44 | 202.4 | 155.0 |
 
-The pair runs near weak inversion, so V_TH grows with temperature like a PTAT voltage. With the centred LNA the parked peak rose at every corner against the circuit before it (369 mV at tt), because the raised input-stage current and loop gain raise the parked transconductance. V_TH therefore sits at 0.36 to 0.47 of the parked peak rather than near half. Every margin holds, so the threshold was not retargeted. The project's rows `comparator_threshold`, `comparator_threshold_mismatch` and `selftest_offset` in `signoff/lnc.toml` hold these figures in CI.
+The self-test catches a loss of parked gain once the parked peak falls below the dynamic threshold: 20 log10(peak / threshold) is 7.4, 6.8, 6.4 and 7.0 dB at tt, ss_cold, ss_hot and ff_hot. With the threshold three sigma high, a loss of 20 log10(410 / 231.3) = 5.0 dB at ss_hot can still pass, and with it three sigma low, a loss of 20 log10(463 / 162.7) = 9.1 dB at tt is the largest that can pass. Losses between 5.0 and 9.1 dB are therefore caught at some corners and samples only. The project's rows `comparator_threshold`, `comparator_threshold_mismatch`, `comparator_dynamic_threshold`, `comparator_dynamic_threshold_mismatch` and `selftest_offset` in `signoff/lnc.toml` hold these figures in CI, and `comparator_pulse_start`, `comparator_pulse_end`, `parked_lead` and the four `selftest_pulse_*` rows hold the pulse's position against the band that the sequencer's windows accept.
 
 ### Noise estimate
 
@@ -172,30 +172,35 @@ The estimate leaves out the switches' noise while they change state and counts t
 
     CG = A_balun * G_LNA * eta * (2/pi) * |Z_L(f_IF)| * A_IF
 
-where A_balun is the balun's step-up from the port node to the LNA's pins, G_LNA the LNA's differential transconductance into the switches, eta the share of that current that the commutating switches deliver, 2/pi the commutation factor (1 with the switches parked), Z_L the mixer's load of R_L in parallel with C_L, and A_IF the followers' gain. The RF input is the complex envelope of the port voltage about the LO, so an IF of a few megahertz needs a step of only 0.25 ns. The front end's frequency response is one resonance fitted to the LNA block's gain across 0.8 to 1.0 GHz, and the LNA carries a third-order term, Y = X (1 - |X|^2 / V_IIP3^2), that `make records` fits. The bias starts after a dead time and a first-order lag once EN rises, and the LNA and the followers settle behind it with their own lags. The model also gives the supply current and IF common mode with EN low and high, and the comparator's output in the parked state. A dead bias, an open switch in either parked state, a comparator output that is low or unknown while the bias is dead, and a parked gain scaled in either state are parameters, which the logic bench uses. The defaults are the tt parameters of the `make records` run that `doc/records.rst` names.
+where A_balun is the balun's step-up from the port node to the LNA's pins, G_LNA the LNA's differential transconductance into the switches, eta the share of that current that the commutating switches deliver, 2/pi the commutation factor (1 with the switches parked), Z_L the mixer's load of R_L in parallel with C_L, and A_IF the followers' gain. The RF input is the complex envelope of the port voltage about the LO, so an IF of a few megahertz needs a step of only 0.25 ns. The front end's frequency response is one resonance fitted to the LNA block's gain across 0.8 to 1.0 GHz, and the LNA carries a third-order term, Y = X (1 - |X|^2 / V_IIP3^2), that `make records` fits. The bias starts after a dead time and a first-order lag once EN rises, and the LNA's gain and the followers settle behind it with their own lags. The parked path carries the tester's tone through a first-order high-pass (PARK_HP_HZ) scaled so that its gain at 1 MHz is G_PARK, so the parked IF leads the tone as the circuit's does. The comparator rises when the IF rises through V_TRIP, the smallest 1 MHz parked peak that trips it, and falls when the IF falls through V_TRIP - V_HYST, where V_HYST is the hysteresis of the comparator's ramp. Each output edge follows its crossing by CMP_RISE_NS or CMP_FALL_NS, and a pulse shorter than the difference of the two delays leaves no output pulse. The hysteresis matters for an open switch, which lifts the IF by the load drop in one state: the IF then dips below V_TRIP near each negative peak but stays above the falling threshold, so CMP stays high, as it does in the circuit. The model also gives the supply current and IF common mode with EN low and high. A dead bias, an open switch in either parked state, a comparator output that is low or unknown while the bias is dead, and a parked gain scaled in either state are parameters, which the logic bench uses. ISET names the bias-current setting and PARAM_ISET the setting whose block runs gave the parameters; the model stops with an error when they differ (11 counts as 10). The defaults are the tt parameters, nominal setting, of the `make records` run that `doc/records.rst` names. `model/corners.svh` holds the parameters of each corner as a macro (`LNC_TT`, `LNC_SS_COLD`, `LNC_SS_HOT`, `LNC_FF_HOT`) of named overrides, for example `lnc_model #(`LNC_SS_COLD, .STEP_NS(1.0)) model (...)`. `make model-corners` writes it from the `model_blocks` bench at each corner (about 2 minutes of one core a corner, two corners at a time).
 
 The `model` bench (`python3 -m lncmeas.model`) simulates each block alone at the corner through signoff's header and cells, with the LNA and mixer extracted, and never uses the whole converter for a parameter:
 
 | block run | deck | parameters |
 |---|---|---|
-| bias from power-down, and from an enabled start kicked into the running state by 20 uA into VBN for 200 ns | `benches/model/bias.sp` | whether it starts, dead time, lag, bias voltages for the other runs |
-| LNA from the port through the balun, and from the tester's fixture, into the parked switches, AC | `lna_ac.sp` | A_balun, G_LNA across the band, parked transconductance at 1 MHz, resting current |
+| bias from power-down, and from an enabled start kicked into the running state by 20 uA into VBN for 200 ns | `benches/model/bias.sp` | whether it starts, dead time, lag, bias voltages and setting lines for the other runs |
+| LNA from the port through the balun, and from the tester's fixture, into the parked switches, AC | `lna_ac.sp` | A_balun, G_LNA across the band, parked transconductance at 1 MHz and its phase lead (PARK_HP_HZ), resting current |
 | parked mixer load and followers, AC from current sources | `load.sp` | R_L, C_L, A_IF, IF common mode |
 | mixer with the LO buffer and the bench LO, driven by current sources for the LNA's drains | `mixer.sp` | eta |
-| LNA and followers after a bias step | `lna_wake.sp` | LNA and follower lags, powered-down common mode |
-| comparator ramp at the IF common mode | `comparator.sp` | V_TH |
+| LNA with -40 dBm at 919 MHz through the balun, and followers, after a bias step | `lna_wake.sp` | LNA gain lag from its output envelope (23 RF periods a window), follower lag, powered-down common mode |
+| comparator ramp up and down at the IF common mode | `comparator.sp` | V_TH, the static threshold, and V_HYST |
+| comparator on a 1 MHz sine at the parked IF common mode whose peak grows 2 % a period from 0.2 to 1.5 times the model's parked peak | `comparator_sine.sp` | V_TRIP, CMP_RISE_NS from the crossing of V_TRIP and CMP_FALL_NS from the crossing of V_TRIP - V_HYST, timed at the model's parked peak (or at 1.25 V_TRIP where that peak does not trip it) |
 
-It writes the parameters, runs `model/bench.sv` in Icarus with one model started enabled and one from power-down, and then runs the conversion bench's deck on the whole converter. `cg_error_db` is the magnitude of the model's conversion gain minus the transistors', and `gain_settle_ns` is the time after EN until the model's gain stays within 1 dB of the gain of the enabled-start model. If the bias never starts, the gain stays at zero, and `gain_settle_ns` is the record's 6000 ns after EN, a lower bound that the bench says is one. Such a converter has no working state to compare, so the bench then skips the whole converter and prints no `cg_error_db`, which leaves `model_agreement` unmeasured and failed. The CI bench leaves out the third-order term, which would move the gain at -40 dBm by under 0.01 dB.
+The comparator decks take the comparator's instance from the port names on its `.subckt` line, so they follow a change of port order. Every deck takes the setting (`iset1`, `iset0`) through the bias run's setting lines.
 
-`make records` runs the `model_records` bench at every corner. It adds a two-tone run of the LNA alone at -39 and -33 dBm for the third-order term and runs `model/records.sv`, which sweeps the RF from 0.8 to 1.0 GHz with the IF held at 4 MHz and raises two tones at 919 and 921 MHz in 3 dB steps. `doc/records.rst` holds the figures of the last run, failures too.
+The bench writes the parameters, runs `model/bench.sv` in Icarus with one model started enabled, one from power-down and one parked with the tester's tone and SYNC, and then runs the conversion bench's deck on the whole converter. `cg_error_db` is the magnitude of the model's conversion gain minus the transistors'. `gain_settle_ns` is read from the woken model's IF: its 4 MHz envelope (one IF period, averaged again over half a period) must stay within 1 dB of the IF amplitude of the enabled-start model. If the bias never starts, the gain stays at zero, and `gain_settle_ns` is the record's length after EN (about 5810 ns), a lower bound that the bench says is one. Such a converter has no working state to compare, so the bench then skips the whole converter and prints no `cg_error_db`, which leaves `model_agreement` unmeasured and failed. The parked model gives `park_lead_model_ns` (the IF's lead over the tone at 1 MHz) and `cmp_start_ns` and `cmp_end_ns` (CMP's pulse from the SYNC rising edge in state A). The CI bench leaves out the third-order term, which would move the gain at -40 dBm by under 0.01 dB. At tt the bench takes about 2.6 minutes and 4.0 CPU minutes, of which the whole converter is the larger part.
+
+`make records` runs the `model_records` bench at every corner, two at a time. In each setting (01, 00, 10) it makes that setting's block runs, adds a two-tone run of the LNA alone at -39 and -33 dBm for the third-order term, and runs `model/records.sv`, which sweeps the RF from 0.8 to 1.0 GHz with the IF held at 4 MHz and raises two tones at 919 and 921 MHz in 3 dB steps. A setting whose block runs cannot be fitted (an IM3 slope outside 2.5 to 3.5, for example) fails with its name and is never drawn from nominal parameters. `doc/records.rst` holds the figures of the last run, failures too, and `build/records/im3_settings.png` draws IM3 against the tone level in each setting. `python3 -m lncmeas.model --wake-settle FOLDER` reads the same 1 dB gain settling from a `wakeup` run's `wake.dat`; `doc/records.rst` compares it once with the model.
 
 ## Self-test sequencer
 
-The sequencer (`rtl/sequencer.sv`) parks the mixer in state A after START, discards one SYNC period, checks eight windows of 250 ns on both SYNC edges, does the same in state B, and then sets DONE with PASS or FAIL. If SYNC never arrives, a watchdog ends the test 512 CLK periods (31.4 us) after START with DONE and FAIL. The longest good sequence in the bench took 177 periods, and a new START restarts the count.
+The sequencer (`rtl/sequencer.sv`) parks the mixer in state A after START, counts the CLK periods of one SYNC period and discards it, checks four SYNC periods with a low and a high window each, does the same in state B, and then sets DONE with PASS or FAIL. Its windows sit at fixed fractions of the counted period, so CLK can run anywhere from 10 to 50 MHz, not locked to SYNC, and SYNC may be 100 ns early or late against the tone. `doc/selftest_timing.rst` gives the windows, their arithmetic against CMP's pulse band and the tester's limits. A watchdog ends any test 1024 CLK periods after START with DONE and FAIL. The longest good test in the bench took 509 periods at 50 MHz.
 
-`tb/sequencer_tb.sv` runs the RTL around the model in Icarus with the tester's 1 MHz tone, SYNC and a 16.3 MHz CLK, and prints one line per case with the expected and the seen verdict. It covers a good part at five CLK phases, an open switch in each state, a dead bias with CMP low and with CMP unknown, a parked gain halved in one state, a missing SYNC, and START and reset in mid-sequence. Throughout every case it checks that PARK and PARK_STATE step through state A and then state B and that no flag rises before DONE. A halved parked gain puts the model's parked peak at 185.6 mV against a V_TH of 172.9 mV, inside the self-test's 20 mV margin, so that case only checks that the test ends with exactly one flag (it ends with PASS in both states). The self-test therefore catches a loss of parked gain only beyond about 6.6 dB at tt. `tb/sequencer_reset_tb.sv` starts every register unknown and counts the outputs that are x or z in reset and after its release. `tb/run` runs both, as the `logic` bench.
+`make rtl` compiles the RTL for the self-test benches' d_cosim and synthesises it with Yosys to sky130_fd_sc_hd (`flow/gates.tcl`) into `build/rtl/sequencer_gates.v`. `tb/sequencer_tb.sv` runs the sequencer around the model in Icarus with the tester's 1 MHz tone and SYNC, and prints one line per case with the expected and the seen verdict. Its 47 cases take the model's parameters at each corner from `model/corners.svh`: good parts at CLK from 10 to 50 MHz and several phases, SYNC 100 ns early and late at each corner, SYNC glitches, a missing SYNC edge and no SYNC, odd SYNC periods, an open switch in each state, a dead bias with CMP low and with CMP unknown, a parked gain halved in one state, START for two CLK periods, a 30 ns START, START held, START in mid-sequence and RST_N in state A and during DONE with START held. Throughout every case it checks that PARK and PARK_STATE step through state A and then state B and that no flag rises before DONE. `tb/sequencer_reset_tb.sv` starts every register unknown and, for 1300 CLK periods after reset with SYNC and CMP toggling and two STARTs, counts every output and every flip-flop that is ever x or z. `tb/windows.py` reads the window fractions from the RTL and checks them against the pulse band over 10 to 50 MHz. `tb/run` runs all of them on the RTL and on the netlist with the kit's cell models, as the `logic` bench, and any case listed in `tb/known_misses.txt` is printed and not counted (the list is empty).
 
-`flow/run` (`make flow`, about three minutes) takes the sequencer through the stock OpenROAD-flow-scripts flow for sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock tree and detailed routing. The flow repairs timing at the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty views with a hold margin of 0.1 ns. The kit's sky130_fd_sc_hd views are tt at 1.80 V (25 and 100 C), ss at -40 C from 1.28 to 1.76 V and at 100 C at 1.40 and 1.60 V, and ff at -40 C from 1.56 to 1.95 V and at 100 C at 1.65 and 1.95 V. The slow view lies just outside the supply and temperature ranges (1.60 V, 100 C). The fast view lies inside both ranges (1.95 V, -40 C), 30 mV under the top of the supply range, because the kit has no view above 1.95 V. The clock period is 40 ns, a third shorter than the tester's 61.35 ns (16.3 MHz), and the port delays are a fifth of it. OpenSTA then times the routed design once per corner with only that corner's Liberty loaded, the extracted parasitics and a 5 % early and late derate. The flow's `make lvs` fails as installed, and the sequencer's LVS is not run.
+Yosys turns `===` into `==`, so no comparison in the RTL can keep an unknown CMP from matching at gate level. An undefined CMP level is instead settled to 0 or 1 by the first synchroniser flop, and the bench's `dead_bias_cmp_unknown` case replaces the model's x with a fixed-seed random bit at every CLK and expects FAIL at both levels.
+
+`flow/run` (`make flow`, about three minutes) takes the sequencer through the stock OpenROAD-flow-scripts flow for sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock tree and detailed routing. The flow repairs timing at the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty views with a hold margin of 0.1 ns. The kit's sky130_fd_sc_hd views are tt at 1.80 V (25 and 100 C), ss at -40 C from 1.28 to 1.76 V and at 100 C at 1.40 and 1.60 V, and ff at -40 C from 1.56 to 1.95 V and at 100 C at 1.65 and 1.95 V. The slow view lies just outside the supply and temperature ranges (1.60 V, 100 C). The fast view lies inside both ranges (1.95 V, -40 C), 30 mV under the top of the supply range, because the kit has no view above 1.95 V. The clock period is 20 ns, the 50 MHz top of the tester's CLK range, and the port delays are a fifth of it. OpenSTA then times the routed design once per corner with only that corner's Liberty loaded, the extracted parasitics and a 5 % early and late derate. The flow's `make lvs` fails as installed, and the sequencer's LVS is not run.
 
 ## Drawn blocks
 
