@@ -119,7 +119,7 @@ model-corners: all
 	tools/model_corners.py
 
 # datasheet curves from the benches at tt and the model records
-PLOT_BENCHES := sparam noise_band wakeup selftest
+PLOT_BENCHES := sparam noise_band wakeup selftest comparator
 .PHONY: plots
 plots: records $(PLOT_BENCHES:%=build/plots/%.done)
 	tools/plots.py

@@ -150,7 +150,7 @@ Each cell gives the figure and the view that made it:
 - S: schematic only
 - M: the real-number model with parameters from block runs at the same corner
 
-Every figure in these tables comes from run C, ``signoff run signoff/lnc.toml`` on commit 400a518, which took 14 min 11 s on eight cores. Run C simulated the LNA and the mixer extracted in every bench that contains them, and the other blocks from their schematics. The run ended SIGNOFF OPEN with spec 42 of 44 and faults 4 of 4. Both failed rows belong to the low-power and high-linearity settings and are listed under Open rows. The rows of the LNA alone (``lna_s11``) and of the mixer alone (``mixer_conversion_gain``) come from ``signoff run signoff/lna.toml`` and ``signoff/mixer.toml`` on the same tree, and both ended SIGNOFF PASS. Commits after 400a518 change only documents. A dash marks a corner at which the row is not judged. The rows of the model, the sequencer's bench and its flow are given in their own table below.
+Every figure in these tables marked C comes from run C, ``signoff run signoff/lnc.toml`` on commit 400a518, which took 14 min 11 s on eight cores. Run C simulated the LNA and the mixer extracted in every bench that contains them, and the other blocks from their schematics. The run ended SIGNOFF OPEN with spec 42 of 44 and faults 4 of 4. Both failed rows belong to the low-power and high-linearity settings and are listed under Open rows. The rows of the LNA alone (``lna_s11``) and of the mixer alone (``mixer_conversion_gain``) come from ``signoff run signoff/lna.toml`` and ``signoff/mixer.toml`` on the same tree, and both ended SIGNOFF PASS. Between commit 400a518 and commit 45f96b1 only documents changed. A dash marks a corner at which the row is not judged. The rows of the model, the sequencer's bench and its flow are given in their own table below. The self-test's comparator, sequencer and model changed after run C. Figures marked D come from ``signoff sim signoff/lnc.toml BENCH --corner C`` of the ``comparator``, ``parked``, ``selftest``, ``selftest_sync_late``, ``selftest_sync_early`` and ``flow`` benches on commit e596b0c, with the LNA and the mixer extracted, and from the ``logic`` bench and the ``model`` bench at tt on commit aedc2f4. The ``model`` figures at ss_cold, ss_hot and ff_hot marked D come from the working tree that became commit e596b0c, whose model differs from aedc2f4's only in the comparator's fall threshold.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +275,7 @@ Every figure in these tables comes from run C, ``signoff run signoff/lnc.toml`` 
      - 1 E
      - 1 E
      - 1 E
-     - C
+     - D
    * - ``selftest_mismatch``, self-test verdict, 16 mismatch samples
      - selftest
      - 1 in each
@@ -284,6 +284,46 @@ Every figure in these tables comes from run C, ``signoff run signoff/lnc.toml`` 
      - —
      - —
      - C
+   * - ``selftest_mismatch``, self-test verdict, 16 mismatch samples
+     - selftest
+     - 1 in each
+     - 1 in all 16 E
+     - —
+     - —
+     - —
+     - D
+   * - ``selftest_sync_late``, self-test verdict, SYNC 100 ns late
+     - selftest_sync_late
+     - 1
+     - 1 E
+     - 1 E
+     - 1 E
+     - 1 E
+     - D
+   * - ``selftest_sync_early``, self-test verdict, SYNC 100 ns early
+     - selftest_sync_early
+     - 1
+     - 1 E
+     - 1 E
+     - 1 E
+     - 1 E
+     - D
+   * - ``selftest_pulse_start_a``, CMP's pulse start from the SYNC rise, state A (ns)
+     - selftest
+     - -270 to -120
+     - -186.3 E
+     - -181.4 E
+     - -173.1 E
+     - -182.9 E
+     - D
+   * - ``selftest_pulse_end_a``, CMP's pulse end from the SYNC rise, state A (ns)
+     - selftest
+     - 80 to 240
+     - 187.9 E
+     - 182.5 E
+     - 178.0 E
+     - 187.7 E
+     - D
    * - ``selftest_offset``, larger parked IF offset, worst of 16 mismatch samples (mV)
      - selftest
      - <= 40
@@ -292,22 +332,62 @@ Every figure in these tables comes from run C, ``signoff run signoff/lnc.toml`` 
      - —
      - —
      - C
-   * - ``comparator_threshold``, comparator threshold V_TH (mV)
+   * - ``comparator_threshold``, static comparator threshold V_TH (mV)
      - comparator
      - 80 to 240
-     - 172.6 S
-     - 159.7 S
-     - 194.6 S
-     - 186.0 S
-     - C
+     - 196.3 S
+     - 156.0 S
+     - 194.7 S
+     - 193.0 S
+     - D
    * - ``comparator_threshold_mismatch``, V_TH mean minus and plus three sigma, 16 samples (mV)
      - comparator
      - 80 to 240
-     - 162.4 to 182.9 S
+     - 168.9 to 219.8 S
      - —
      - —
      - —
-     - C
+     - D
+   * - ``comparator_dynamic_threshold``, smallest 1 MHz peak that trips CMP (mV)
+     - comparator
+     - 80 to 240
+     - 197.0 S
+     - 205.0 S
+     - 197.0 S
+     - 189.3 S
+     - D
+   * - ``comparator_dynamic_threshold_mismatch``, mean minus and plus three sigma, 16 samples (mV)
+     - comparator
+     - 80 to 240
+     - 168.4 to 219.6 S
+     - —
+     - —
+     - —
+     - D
+   * - ``comparator_pulse_start``, CMP's pulse start from the IF's peak (ns)
+     - comparator
+     - -200 to -110
+     - -165.7 S
+     - -160.4 S
+     - -153.0 S
+     - -160.2 S
+     - D
+   * - ``comparator_pulse_end``, CMP's pulse end from the IF's peak (ns)
+     - comparator
+     - 150 to 270
+     - 211.6 S
+     - 202.7 S
+     - 200.2 S
+     - 211.1 S
+     - D
+   * - ``parked_lead``, parked IF's lead over the tone at 1 MHz (ns)
+     - parked
+     - 0 to 70
+     - 23.3 E
+     - 22.9 E
+     - 21.8 E
+     - 23.7 E
+     - D
    * - ``lna_stability_dm``, LNA differential step overshoot (%)
      - stability
      - <= 20
@@ -333,7 +413,7 @@ Every figure in these tables comes from run C, ``signoff run signoff/lnc.toml`` 
      - 98 S
      - C
 
-``active_current_corners``, ``selftest_offset``, ``comparator_threshold`` and ``comparator_threshold_mismatch`` are rows of the project, and the 10 mA of the specification applies at tt only. The project also holds both overshoots to 15 % at every corner (``lna_stability_dm_margin`` and ``lna_stability_cm_margin``, met in run C with the figures above).
+``active_current_corners``, ``selftest_offset``, the comparator's, parked and self-test timing rows are rows of the project, and the 10 mA of the specification applies at tt only. The project also holds both overshoots to 15 % at every corner (``lna_stability_dm_margin`` and ``lna_stability_cm_margin``, met in run C with the figures above).
 
 In run C the LNA's IIP3 meets the specification's -12 dBm at every corner, with the least margin at ss_cold (-10.38 dBm). The stretch IIP3 of -5 dBm gates nothing and is met at no corner. The LNA noise figure at ss_hot (4.86 dB) is only 0.14 dB inside the specification's 5 dB.
 
@@ -351,22 +431,22 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - ss_hot
      - ff_hot
      - run
-   * - ``wake_gain_model``, enable to conversion gain within 1 dB of final (ns)
+   * - ``wake_gain_model``, enable to model IF within 1 dB of final (ns)
      - model
      - <= 2000
-     - 511 M
-     - 708 M
-     - 700 M
-     - 368 M
-     - C
+     - 516 M
+     - 690 M
+     - 710 M
+     - 384 M
+     - D
    * - ``model_agreement``, model minus transistors, conversion gain (dB)
      - model
      - <= 1
      - 0.17 M
-     - 0.14 M
+     - 0.15 M
      - 0.14 M
      - 0.23 M
-     - C
+     - D
    * - ``logic_bench``, sequencer bench failures
      - logic
      - 0
@@ -374,7 +454,7 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - C
+     - D
    * - ``logic_reset``, unknown outputs in the reset test
      - logic
      - 0
@@ -382,7 +462,31 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - C
+     - D
+   * - ``logic_reset_state``, flip-flops ever unknown in the reset test
+     - logic
+     - 0
+     - 0
+     - —
+     - —
+     - —
+     - D
+   * - ``logic_gate_level``, failures of the bench and reset test on the synthesised netlist
+     - logic
+     - 0
+     - 0
+     - —
+     - —
+     - —
+     - D
+   * - ``logic_window_band``, pulse-band conditions that the window fractions miss
+     - logic
+     - 0
+     - 0
+     - —
+     - —
+     - —
+     - D
    * - ``flow_violations``, routing violations
      - flow
      - 0
@@ -390,41 +494,41 @@ The model rows compare the real-number model (M), whose parameters come from blo
      - —
      - —
      - —
-     - C
-   * - ``flow_setup_slow``, setup slack, slow library (ns)
+     - D
+   * - ``flow_setup_slow``, setup slack, slow library at 20 ns (ns)
      - flow
      - >= 0
-     - 29.91
+     - 6.190
      - —
      - —
      - —
-     - C
-   * - ``flow_hold_slow``, hold slack, slow library (ns)
+     - D
+   * - ``flow_hold_slow``, hold slack, slow library at 20 ns (ns)
      - flow
      - >= 0
-     - 0.684
+     - 0.631
      - —
      - —
      - —
-     - C
-   * - ``flow_setup_fast``, setup slack, fast library (ns)
+     - D
+   * - ``flow_setup_fast``, setup slack, fast library at 20 ns (ns)
      - flow
      - >= 0
-     - 31.27
+     - 15.188
      - —
      - —
      - —
-     - C
-   * - ``flow_hold_fast``, hold slack, fast library (ns)
+     - D
+   * - ``flow_hold_fast``, hold slack, fast library at 20 ns (ns)
      - flow
      - >= 0
-     - 0.210
+     - 0.200
      - —
      - —
      - —
-     - C
+     - D
 
-In run C the model's conversion gain is 25.86, 26.03, 25.73 and 25.01 dB at tt, ss_cold, ss_hot and ff_hot, against 25.69, 25.89, 25.59 and 24.79 dB from the whole converter at the same corners. Its gain across the band and its two-tone intercept at every corner are in ``doc/records.rst``, which was generated on commit 68c911c, before the zero-TC bias and the centred LNA, and has not been regenerated since.
+In run C the model's conversion gain is 25.86, 26.03, 25.73 and 25.01 dB at tt, ss_cold, ss_hot and ff_hot, against 25.69, 25.89, 25.59 and 24.79 dB from the whole converter at the same corners. In the model bench at tt on commit aedc2f4 the model gave 25.86 dB against 25.69 dB. Its gain across the band and its two-tone intercept at every corner and in every setting are in ``doc/records.rst``, generated by ``make records`` on the working tree on top of commit 45f96b1.
 
 The following figures are not judged by a row but help you budget a receiver. They come from run C at tt.
 
@@ -621,7 +725,7 @@ What the self-test does not check:
 - A small loss of parked gain. A loss is caught once the parked peak falls below the dynamic threshold. At the nominal figures that takes 7.4, 6.8, 6.4 and 7.0 dB at tt, ss_cold, ss_hot and ff_hot. With three sigma of threshold and parked offset together (34 mV), a loss under 5.0 dB can pass at every corner, and a loss over 9.1 dB fails at every corner.
 - Noise figure, linearity and the RF match, which need RF instruments.
 
-The curve ``selftest.png`` below shows a passing run at tt on an older circuit (see Curves).
+The curve ``selftest.png`` below shows a passing run at tt (see Curves).
 
 Application circuit
 -------------------
@@ -651,7 +755,7 @@ Curves
 
 The curves are drawn by ``make plots`` (``tools/plots.py``). The transistor-level curves come from its own ``signoff sim`` runs at tt with the LNA and mixer extracted, which it keeps in ``build/plots/``, and the model curves from the ``make records`` run that ``doc/records.rst`` names, with tt parameters. Each picture's title names its corner and view.
 
-The curves were last drawn on commit 68c911c and the schematic pictures on commit 43c8eb3, before the zero-TC bias and the centred LNA (commit 109b462), and they were not redrawn for run C, because ``make plots`` needs matplotlib and ``make schematics`` needs xvfb-run, neither installed here. Their shapes are a guide only, and the figures in the tables above take precedence. The LNA layout picture was drawn from the layout of commit 400a518 by ``make images``, and the mixer's layout has not changed since its picture was drawn.
+The self-test curve was redrawn by ``tools/plots.py selftest`` from the ``selftest`` and ``comparator`` runs at tt on commit aedc2f4, with the LNA and mixer extracted. The other curves were last drawn on commit 68c911c and the schematic pictures on commit 43c8eb3, before the zero-TC bias and the centred LNA (commit 109b462). They were not redrawn, because the rest of ``make plots`` takes the wakeup bench and ``make schematics`` needs xvfb-run, which is not installed here. Their shapes are a guide only, and the figures in the tables above take precedence. The LNA layout picture was drawn from the layout of commit 400a518 by ``make images``, and the mixer's layout has not changed since its picture was drawn.
 
 .. image:: images/s11.png
 
@@ -667,7 +771,7 @@ VDDA current, IF common mode and conversion gain after EN rises at 100 ns, with 
 
 .. image:: images/selftest.png
 
-IF difference, comparator output and sequencer outputs from START to the end of a passing self-test.
+IF difference with the comparator's dynamic threshold, comparator output, SYNC and the sequencer's outputs from START to the end of a passing self-test.
 
 .. image:: images/cg_band.png
 

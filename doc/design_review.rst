@@ -43,7 +43,7 @@ First review
    * - DR6
      - A dead bias leaves CMP floating, the bridge reads x, and an inequality test passes on x.
      - serious
-     - CMP is held low when EN is low or the bias is missing, and the sequencer compares with ``===`` and needs sixteen positive matches.
+     - CMP is held low when EN is low or the bias is missing, and the sequencer needs sixteen positive matches. An undefined CMP level is settled to 0 or 1 by the sequencer's first synchroniser flop (R4.10).
      - ``comparator`` bench (``cmp_low_dead_v``); the logic bench is pending
    * - DR7
      - A 110 mV parked amplitude against a 100 mV threshold, sampled late, with parked offsets left out, can fail a good part.
@@ -184,7 +184,7 @@ The first circuit was read again as netlists, operating points and waveforms, an
 Fourth review
 -------------
 
-The built converter of commit f013c84 was read as netlists, operating points, layouts and waveforms, and run outside CI on a 135-point grid of process (tt, ss, ff, sf, fs), temperature (-40, 27 and 85 C), supply (1.62, 1.80 and 1.98 V) and R and C (low, nominal, high), on cold IIP3 points and at the current extremes. R4.7 to R4.11 concern the comparator's timing, the sequencer, the model and the documents. They are not closed by this revision and are not listed here.
+The built converter of commit f013c84 was read as netlists, operating points, layouts and waveforms, and run outside CI on a 135-point grid of process (tt, ss, ff, sf, fs), temperature (-40, 27 and 85 C), supply (1.62, 1.80 and 1.98 V) and R and C (low, nominal, high), on cold IIP3 points and at the current extremes. R4.7 to R4.10 concern the comparator's timing, the sequencer and the model. R4.11 concerns the documents and is not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -232,6 +232,30 @@ The built converter of commit f013c84 was read as netlists, operating points, la
      - The finger merge takes the overlap off each MIM's plate capacitor when asked (``--remove-mim-overlap``), which the LNA's build does. Each wire load states what it stands for outside the drawn cells. The mixer keeps the overlap, because signoff refuses its corrected netlist, which holds 139.1 fF of wiring, under half of the 522.5 fF that Magic finds.
      - the MIM cases of ``tests/test_merge.py``, the README's wiring figures
      - Partly. The LNA's merged extraction drops the overlap (134 fF a MIM on commit 400a518), as it has since commit c4c8817, and the wire loads state what they stand for since commit f25384f. The README's wiring figures are those of commit 400a518, 903 fF in the LNA with the overlap removed and 522 fF in the mixer with it counted. The row is open for the mixer, because signoff refuses its corrected netlist, and ``signoff/pending`` lists that as a tool item (``mixer_mim_overlap``).
+   * - R4.7
+     - The comparator is slow for its 1 MHz tone. Its output rose 125 to 285 ns after the IF crossed V_TH, and at ss_cold a 220 mV peak never tripped the 160 mV threshold. The margin table and the self-test's detection limit used the static threshold.
+     - serious
+     - A new comparator (``doc/comparator_design.rst``) with one tail per input device joined by a poly resistor, a 1 to 2 mirror, a second gain stage and a switched hysteresis, at 14 to 20 uA. The ``comparator`` bench drives it with a growing 1 MHz sine at each corner's parked IF common mode and prints the dynamic threshold and the pulse's start and end from the sine's peak at the corner's smallest parked peak. The ``parked`` bench gives the front end's lead at 1 MHz. The margin table and the detection limit in the README use the dynamic threshold, and the model carries it.
+     - ``comparator`` and ``parked`` at every corner, 16 mismatch samples at tt, rows ``comparator_dynamic_threshold``, ``comparator_dynamic_threshold_mismatch``, ``comparator_pulse_start``, ``comparator_pulse_end`` and ``parked_lead``
+     - ``signoff sim`` of ``comparator`` and ``parked`` at each corner on commit e596b0c, LNA and mixer extracted. Dynamic threshold 197.0 / 205.0 / 197.0 / 189.3 mV at tt / ss_cold / ss_hot / ff_hot, 0.43 to 0.48 of the smallest parked peak, and 168.4 to 219.6 mV at three sigma over the 16 samples at tt. Pulse from the IF's peak -165.7 / -160.4 / -153.0 / -160.2 ns to +211.6 / +202.7 / +200.2 / +211.1 ns, and lead 23.3 / 22.9 / 21.8 / 23.7 ns, so the pulse runs from -189 to -175 ns to +178 to +188 ns about the SYNC edge. The smallest DR7 margins are 178.7 mV (good part, ss_hot) and 155.0 mV (silent chain, ff_hot).
+   * - R4.8
+     - A good part failed with SYNC 100 ns late (11 of 12 CLK phases at tt in the model), with CLK at 10 MHz (8 of 12), or with a 30 ns START (missed in 6 of 12), and none of these limits was stated.
+     - serious
+     - The sequencer counts the CLK periods of one SYNC period and places its windows at fixed fractions of the count (``doc/selftest_timing.rst``). START is taken when it is high for 2 CLK periods and has been seen low before, SYNC levels need three equal samples, and RST_N may come at any time. The datasheet states the tester's limits.
+     - the logic bench's cases at 10, 16.3, 25 and 50 MHz, SYNC 100 ns early and late at each corner's model parameters, SYNC glitches, a missing SYNC edge, START for 2 CLK periods, a 30 ns START, START held and RST_N during DONE with START held; ``selftest_sync_late`` and ``selftest_sync_early`` at every corner
+     - ``tb/run`` on commit aedc2f4 gave 0 failures in 47 cases at RTL and at gate level, with no listed misses. ``signoff sim`` of ``selftest_sync_late`` and ``selftest_sync_early`` at each corner on commit e596b0c gave verdict 1 at all four corners each, and ``selftest`` gave verdict 1 at every corner and in all 16 mismatch samples at tt.
+   * - R4.9
+     - ``gain_settle_ns`` was the LNA's supply-current lag by formula (T_BIAS + 2.22 TAU_LNA), not a gain settling. In a block run at ss_cold the gain was within 1 dB 675 ns after the bias step, while the model said 1358 ns.
+     - serious
+     - The LNA's gain lag is fitted to the envelope of a -40 dBm tone through the LNA after the bias step (``lna_wake.sp``), and ``gain_settle_ns`` is read from the 4 MHz envelope of the model's simulated IF against the IF of the enabled-start model.
+     - ``model`` at every corner (``wake_gain_model``), the record in ``doc/records.rst``
+     - ``signoff sim signoff/lnc.toml model --corner tt`` on commit aedc2f4 gave ``gain_settle_ns`` 515.9 ns and ``cg_error_db`` 0.170 dB. On the working tree that became commit e596b0c, whose gain path is the same, ss_cold / ss_hot / ff_hot gave 690 / 710 / 384 ns and 0.145 / 0.141 / 0.225 dB. The gain-envelope fit gives a TAU_LNA of 175 ns at tt, where the supply-current fit gave 435 ns. The whole converter's ``wakeup`` bench settled its gain within 1 dB in 501 ns at tt and 678 ns at ss_cold, against the model's 516 and 690 ns (``doc/records.rst``).
+   * - R4.10
+     - Removing the reset of the state register left the RTL reset test and the logic bench passing, because RTL's ``if (x)`` takes the else branch, while the synthesised netlist showed three unknown outputs. Yosys turns ``===`` into ``==``, so the x-guard on CMP existed only in RTL simulation.
+     - serious
+     - ``make rtl`` synthesises the sequencer with Yosys, and ``tb/run`` runs the logic bench and the reset test on the RTL and on that netlist with the kit's cell models. The reset test checks every flip-flop and output for x through 1300 CLK periods, past the watchdog, with SYNC and CMP toggling. The ``===`` claim is removed: the first synchroniser flop settles an undefined CMP to 0 or 1, and the bench replaces an x CMP by a fixed-seed random bit and expects FAIL.
+     - rows ``logic_gate_level`` and ``logic_reset_state``, the fault ``logic_missing_reset``
+     - ``tb/run`` on commit aedc2f4 gave ``gate_failures = 0``, ``reset_unknown_outputs = 0`` and ``reset_unknown_state = 0``. With ``tests/faults/missing_reset.patch`` applied to a copy of commit e596b0c, ``make rtl`` and ``tb/run`` gave 3 unknown outputs, 3 unknown flip-flops and 78 failures at gate level. The ``.ci/run`` of this revision runs the fault through signoff.
    * - R4.12
      - PARK and PARK_STATE enter VDDA blocks at VCCD levels, while the datasheet lets the two supplies range independently.
      - minor
@@ -242,7 +266,7 @@ The built converter of commit f013c84 was read as netlists, operating points, la
 Fifth review
 ------------
 
-The plan beyond the specification (the bias-current setting, the centred operating point, the drawn-block rules and the self-test timing) was read once against the specification, the locked rows and its own budgets, by hand calculation. B3 and B4 concern the self-test timing, are still open and are not listed here. The parts of B6 that belong to that work are open too.
+The plan beyond the specification (the bias-current setting, the centred operating point, the drawn-block rules and the self-test timing) was read once against the specification, the locked rows and its own budgets, by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -266,6 +290,18 @@ The plan beyond the specification (the bias-current setting, the centred operati
      - The centre was set by a noise budget for matched pins at ss_hot (``doc/lna_design.rst``), at 130 ohm at tt. A was raised with longer input devices rather than R_F lowered. The input stage runs at 2.4 bias units instead of 2.2 (M4 W = 4.8 um), because the extracted core gave 5.009 dB at ss_hot in the ``.ci/run`` on commit 0ec80d7. Low power keeps the input stage's current and cuts only the output pair, to 45 % of its nominal current with R_L at L = 0.7 um, and ``nf_low_power`` is judged at tt and printed at ss_hot.
      - ``noise`` at every corner, ``noise_low_power`` at tt and ss_hot, the design note's budget
      - Run C gave an NF of 3.65 / 3.14 / 4.86 / 4.01 dB at tt / ss_cold / ss_hot / ff_hot against 5 dB. With 2.4 units ``signoff sim`` on commit 6a53f23 gave 4.57 dB on the schematic and 4.87 dB extracted at ss_hot (``doc/failures.rst``). In low power run C gave 4.77 dB at tt and 6.33 dB at ss_hot, where the figure is printed only. The budget's 4.8 dB at ss_hot is not held with the drawn core, and ``make crossings`` on commit 247e597 gave 4.86 and 4.81 dB at ss and sf at 85 C, 1.62 V, high R and C, which are listed in ``signoff/pending``.
+   * - B3
+     - "A pulse wide enough" cannot give 100 ns of SYNC tolerance. With 250 ns windows the pulse must start within about 50 ns of the SYNC edge and end 200 to 400 ns after it, the front end leads SYNC by about 70 ns at 1 MHz, a fast comparator (50 ns) misses the high window with SYNC late, and a slow one (300 ns) hits the low window with SYNC early.
+     - serious
+     - The pulse's start and end are measured from the tone's peak with the front end's lead at every corner and over mismatch, and the windows are placed from a band that holds them with margin: a start from -270 to -120 ns and an end from +80 to +240 ns about the nominal SYNC edge. ``tb/windows.py`` checks the RTL's window fractions against that band with 100 ns of skew over 10 to 50 MHz.
+     - ``comparator``, ``parked``, the ``selftest_pulse_*`` rows and ``selftest_sync_late`` and ``selftest_sync_early`` at every corner, the row ``logic_window_band``
+     - On commit e596b0c the lead measured 21.8 to 23.7 ns, not 70 ns, and the pulse ran from -189 to -175 ns to +178 to +188 ns about the SYNC edge at the four corners, and from -196.8 to -177.9 ns to +180.0 to +196.6 ns over the 16 samples at tt, at least 43 ns inside the band. ``tb/windows.py`` on commit aedc2f4 gave 0 failures, with smallest margins of 2.0 ns at the band's earliest start and 9.9 ns at its latest end.
+   * - B4
+     - CLK from 10 to 50 MHz broke the fixed counts. The 512-period watchdog was 10.24 us at 50 MHz against a 10.86 us good sequence, 4-period windows were 80 ns at 50 MHz and 400 ns at 10 MHz, and the flow timed 40 ns.
+     - serious
+     - Windows at fractions of the counted SYNC period, a watchdog of 1024 CLK periods, and the flow timed at 20 ns with the 5 % derate.
+     - the logic bench at 10, 10.01, 16.3, 25 and 50 MHz, the flow rows
+     - ``tb/run`` on commit aedc2f4 passed every CLK case, and the longest good test at 50 MHz took 509 CLK periods against the watchdog's 1024. ``signoff sim signoff/lnc.toml flow`` on commit e596b0c's RTL gave 0 route violations, setup slack 6.190 ns slow and 15.188 ns fast, and hold slack 0.631 ns slow and 0.200 ns fast at 20 ns.
    * - B5
      - Every binding row at every corner in two more settings adds about 115 CPU minutes (conversion, wakeup and iip3 at four corners each), and setting-change transients with the LO running about 80 more.
      - serious
@@ -275,6 +311,6 @@ The plan beyond the specification (the bias-current setting, the centred operati
    * - B6
      - Several minor cases. The iip3 bench's fixed levels leave the slope range in the other settings (compression in low power at ss_cold, a floor near -67 dBc in high linearity at ff_hot). The gate-level bench needs the synthesised netlist in the build, and the reset fault must rebuild it. A promise that a setting change never trips the comparator cannot hold with a signal, and an ISET change during the self-test moves the pins' common mode on a 10 us scale. A current spread of 1.6 to 1 conflicts with A of at least 10 at hot corners. Low power cannot promise the wake-up and main rows. Centring cuts the parked amplitude by about 2 dB, so ff_hot's DR7 margin falls to about 15 mV unless V_TH follows in the same step.
      - minor
-     - ``setting_change_cmp_edges`` asks for no comparator edge with no input, and the setting is static and never changed by the sequencer. The spread aim is replaced by ``active_current_corners`` and the output pair's cold current (R4.2). The locked rows judge the nominal setting only. The high-linearity iip3 copy takes its own tone levels from ``tools/setting_decks.py``, -34 and -28 dBm, which sit as far below that setting's compression point as the nominal -33 and -27 dBm sit below the nominal one, and low power has no iip3 bench. Synthesis is not in the build yet. V_TH was kept with the centred LNA, because every DR7 margin holds.
+     - ``setting_change_cmp_edges`` asks for no comparator edge with no input, and the setting is static and never changed by the sequencer. The spread aim is replaced by ``active_current_corners`` and the output pair's cold current (R4.2). The locked rows judge the nominal setting only. The high-linearity iip3 copy takes its own tone levels from ``tools/setting_decks.py``, -34 and -28 dBm, which sit as far below that setting's compression point as the nominal -33 and -27 dBm sit below the nominal one, and low power has no iip3 bench. Synthesis runs in ``make rtl``, and the missing-reset fault rebuilds the netlist (R4.10). V_TH was kept with the centred LNA, because every DR7 margin held, and the redesigned comparator's dynamic threshold sits at 0.43 to 0.48 of the parked peak (R4.7).
      - as listed
-     - Partly. In run C the high-linearity iip3 copy gave -9.18 dBm at tt and no figure at ss_cold, where the IM3 slope of 3.52 leaves the bench's range. A change of setting settled in 51.6 / 53.2 / 52.8 / 50.6 ns at tt / ss_cold / ss_hot / ff_hot with 0 comparator edges. At the same corners the parked peak in state A was 463 / 450 / 413 / 426 mV against a V_TH of 172.6 / 159.7 / 194.6 / 186.0 mV. With 25 mV for three sigma from the 16 samples at tt, peak - V_TH - 3 sigma is 265 / 262 / 191 / 215 mV and V_TH - 3 sigma is 148 / 135 / 170 / 161 mV, against the README's 20 mV for a good part and 40 mV for a silent chain. Synthesis in the build and the gate-level benches are open with the self-test timing.
+     - Partly. In run C the high-linearity iip3 copy gave -9.18 dBm at tt and no figure at ss_cold, where the IM3 slope of 3.52 leaves the bench's range. A change of setting settled in 51.6 / 53.2 / 52.8 / 50.6 ns at tt / ss_cold / ss_hot / ff_hot with 0 comparator edges. At the same corners the parked peak in state A was 463 / 450 / 413 / 426 mV against a V_TH of 172.6 / 159.7 / 194.6 / 186.0 mV. With 25 mV for three sigma from the 16 samples at tt, peak - V_TH - 3 sigma is 265 / 262 / 191 / 215 mV and V_TH - 3 sigma is 148 / 135 / 170 / 161 mV, against the README's 20 mV for a good part and 40 mV for a silent chain. On commit e596b0c the dynamic threshold gives margins of at least 178.7 mV for a good part and 155.0 mV for a silent chain with 34.3 mV for three sigma (R4.7), and the logic bench and reset test run at gate level with 0 failures on commit aedc2f4 (R4.10).

@@ -184,3 +184,47 @@ Wake-up data with a repeated time
 ---------------------------------
 
 A sign-off run of commit 247e597 stopped the ``wakeup`` bench at ss_hot with the error "wake.dat:201774: time does not increase". Around a breakpoint of the LO source ngspice took steps of under 1e-16 s, and ``wrdata`` printed the time with the ten digits that signoff's ngspice set-up asks for, so two rows at 2.4 us read the same. The measurement code refuses such a file, as it must refuse garbled data. Every deck that writes data files now sets ``numdgt=16`` before ``wrdata``, which prints each time to full double precision. At full precision the wake-up run's last time point read 3.0999999999999995e-06 s, one rounding error short of the end of the gain window at 3.1 us, which the ten digits had hidden, so that run now stops at 3.11 us.
+
+Comparator too slow for the 1 MHz tone
+--------------------------------------
+
+The comparator before this revision ran its input pair at about 3 uA through a 1 to 20 mirror. On a 1 MHz sine at tt its output rose about 185 ns after the IF crossed its 173 mV static threshold, so CMP's pulse ran from -27 to +204 ns about the SYNC rise, too late to start for a sequencer that must tolerate 100 ns of SYNC skew. The new comparator gives each input device its own tail and joins the two sources with a poly resistor, adds a second gain stage and a switched hysteresis of about 1 uA, and draws 18.5 uA at tt. Its edges now follow the IF's crossings by 15 to 18 ns (rise) and about 9 ns (fall, from the lower threshold), taken from the model's block fits at the four corners.
+
+Comparator sized with too much mismatch
+---------------------------------------
+
+The first sizing of the new comparator (tails 0.9 / 0.5 um, a 1 to 1 mirror of 1 / 1 um devices and a pair of 8 / 0.5 um) gave a sigma of about 23 mV on the threshold over the 16 samples at tt (143.7 to 244.5 mV). The tail currents mismatched by up to 13 %, and the source resistor turns a tail mismatch directly into offset. One sample tripped below the sine's 150 mV start, and another crossed the static row's 240 mV. Tails of 7 / 2 um, mirror devices of 2 / 4 um and a pair of 16 / 1 um brought the sigma to 8.5 mV.
+
+Comparator at one common mode
+-----------------------------
+
+The comparator bench first drove its sine at 0.725 V at every corner. At ss_cold the tails' V_SD fell to 0.18 V against a V_DSAT of 0.28 V, and CMP tripped in the sine's first period. The parked IF sits at 0.532 V at ss_cold, so that was not an operating point of the self-test. The bench now drives each corner at its own parked IF common mode from the ``parked`` bench, and a corner outside its table fails.
+
+Pulses credited to the wrong SYNC edge
+--------------------------------------
+
+The self-test's post step first gave each CMP pulse to the SYNC edge nearest its rise. With SYNC 100 ns late, a pulse that starts about 170 ns before the tone's peak lay nearer the falling edge before it. A unit test caught it, and the pulses are now measured from the nominal edges, the SYNC record shifted back by ``sync_shift``.
+
+Sequencer windows and START
+---------------------------
+
+Three faults were found while the windows were moved to fractions of the counted period. START's synchroniser came out of reset low, which counted as START seen low, so a START held through reset started a test (case ``reset_in_done_start_held``). Its stages now reset high. The high window first reached only N / 8 + 1 samples before the edge and missed the ss_hot model's pulse with SYNC 100 ns early at 10 MHz, so each high window now spans a quarter period either side of its edge. At gate level the reset test first looked 1 ns after reset, when every cell model's unit delay still showed x, so it now waits 5 ns.
+
+Two tool limits shaped the code. Icarus 13 stops with an assertion (``eval_tree.cc:570``) when string parameters of different lengths are compared in a constant expression, so the bench uses integer codes. Yosys's ``read_verilog`` cannot parse size casts such as ``14'(x)``, so ``flow/gates.tcl`` reads the RTL with ``read_slang``.
+
+Model's gain lag from the supply current
+----------------------------------------
+
+The model's LNA lag was fitted to the LNA's supply current, which settles later than its gain. It gave a TAU_LNA of 435 ns at tt and a ``gain_settle_ns`` about twice the whole converter's. The lag is now fitted to the envelope of a 919 MHz tone through the LNA after the bias step (175 ns at tt), and the model's figure is read from its own IF envelope. It agrees with the whole converter within 15 ns at tt and 12 ns at ss_cold (``doc/records.rst``). A one-period envelope rippled by about 1 % at twice the IF while the amplitude moved, which a second average over half a period removes.
+
+Model comparator without hysteresis
+-----------------------------------
+
+The model's comparator first rose and fell at one threshold, V_TRIP. In the logic bench an open switch then gave 384 mV of IF offset with a 227 mV swing, which dipped under V_TRIP near each negative peak, so the low windows saw CMP low and the ``open_switch_a`` and ``open_switch_b`` cases ended in PASS. The circuit does not do this. With the open-switch patch, ``signoff sim ... selftest`` at each corner on commit e596b0c held CMP high through the whole faulty state and gave FAIL, because the comparator falls only at its lower threshold (hysteresis 46 to 62 mV). The model now falls at V_TRIP - V_HYST, with V_HYST from its ramp block run, and times the fall delay from that crossing, and both cases end in FAIL.
+
+With unequal delays a short excursion above V_TRIP could also schedule the fall before the rise and leave the model's CMP stuck high. Such pulses are now swallowed, as the comparator swallows them.
+
+Self-test in the low-power setting
+----------------------------------
+
+In the low-power setting the parked peak falls under the comparator's dynamic threshold at tt, ss_hot and ff_hot (180.5 against 189.5 mV at tt in ``make records`` on the working tree on top of commit 45f96b1), so a self-test in that setting would fail a good part. The self-test runs in the nominal setting only, as the datasheet states, and the model's records time the comparator's delays at 1.25 times the threshold in that setting.

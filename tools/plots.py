@@ -184,9 +184,22 @@ def draw_wakeup(runs, records, out):
     save(figure, out, "wakeup.png")
 
 
+def dynamic_threshold(runs):
+    """Read the comparator run's dynamic threshold in mV from its post step's log."""
+    path = os.path.join(run_folder(runs, "comparator"), "post.log")
+    if not os.path.isfile(path):
+        raise PlotError(f"{path}: no such file, so the threshold is unknown")
+    with open(path) as handle:
+        found = [float(line.split("=")[1]) for line in handle if line.startswith("v_trip_1mhz_mv =")]
+    if len(found) != 1:
+        raise PlotError(f"{path} gives {len(found)} lines of v_trip_1mhz_mv, not one")
+    return found[0]
+
+
 def draw_selftest(runs, records, out):
     folder = run_folder(runs, "selftest")
-    names = ("park_state", "done", "pass", "fail")
+    threshold = dynamic_threshold(runs)
+    names = ("sync", "park_state", "done", "pass", "fail")
     data = read_wrdata(os.path.join(folder, "selftest.dat"), ("ifd", "cmp", *names))
     time = data["time"]
     if time[0] > SELFTEST_SPAN_S[0] or time[-1] < SELFTEST_SPAN_S[1] - 1e-9:
@@ -198,6 +211,9 @@ def draw_selftest(runs, records, out):
 
     # IF and comparator
     axes[0].plot(time_us, data["ifd"][shown] * 1e3, color="tab:blue", linewidth=0.8)
+    axes[0].axhline(threshold, color="tab:red", linestyle="--", linewidth=0.8,
+                    label=f"dynamic threshold, {threshold:.0f} mV")
+    axes[0].legend(loc="lower left", fontsize="small")
     axes[0].set_ylabel("IFP - IFN (mV)")
     axes[1].plot(time_us, data["cmp"][shown], color="tab:blue", linewidth=0.8)
     axes[1].set_ylabel("CMP (V)")

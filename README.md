@@ -141,7 +141,7 @@ The tables below come from `signoff run signoff/lnc.toml` on commit 400a518 (run
 | enable to model gain within 1 dB of final (ns) | model | <= 2000 | 511 | 708 | 700 | 368 |
 | sequencer bench failures | logic | 0 | 0 | | | |
 | unknown outputs after reset | logic | 0 | 0 | | | |
-| route violations, setup and hold slack slow / fast (ns) | flow | 0, >= 0 | 0, 29.91 / 0.684 slow, 31.27 / 0.210 fast | | | |
+| route violations, setup and hold slack slow / fast (ns), 40 ns clock | flow | 0, >= 0 | 0, 29.91 / 0.684 slow, 31.27 / 0.210 fast | | | |
 
 The VDDA current limit of 10 mA is the specification's at tt and a project row (`active_current_corners`) at the other corners, where ff_hot draws 9.90 mA. Every locked row is met at every corner with the drawn core extracted. The stretch IIP3 of -5 dBm is met at no corner, because the replica's linear range and the loop gain set the intercept (`doc/lna_design.rst`). The noise figure at ss_hot is 4.86 dB extracted against 4.57 dB on the schematic (`signoff sim ... noise --corner ss_hot --schematic` on commit 6a53f23), the largest cost of the layout among the rows. `make crossings` on commit 247e597 (`doc/crossings.rst`) ran the grid of 46 points. Its misses against the aims are listed in `signoff/pending`: S11 at 85 C, 1.62 V, high R (worst -9.55 dB at sf, aim -10), the noise figure at the same points (worst 4.86 dB, aim 4.8), 10.16 mA at ff, -40 C, 1.98 V, low R, and no IIP3 figure at the cold, low-R points, where the IM3 slope leaves the bench's range. The mixed-supply self-test and powered-down runs passed. The datasheet is `doc/datasheet.rst`.
 
@@ -200,7 +200,7 @@ The sequencer (`rtl/sequencer.sv`) parks the mixer in state A after START, count
 
 Yosys turns `===` into `==`, so no comparison in the RTL can keep an unknown CMP from matching at gate level. An undefined CMP level is instead settled to 0 or 1 by the first synchroniser flop, and the bench's `dead_bias_cmp_unknown` case replaces the model's x with a fixed-seed random bit at every CLK and expects FAIL at both levels.
 
-`flow/run` (`make flow`, about three minutes) takes the sequencer through the stock OpenROAD-flow-scripts flow for sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock tree and detailed routing. The flow repairs timing at the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty views with a hold margin of 0.1 ns. The kit's sky130_fd_sc_hd views are tt at 1.80 V (25 and 100 C), ss at -40 C from 1.28 to 1.76 V and at 100 C at 1.40 and 1.60 V, and ff at -40 C from 1.56 to 1.95 V and at 100 C at 1.65 and 1.95 V. The slow view lies just outside the supply and temperature ranges (1.60 V, 100 C). The fast view lies inside both ranges (1.95 V, -40 C), 30 mV under the top of the supply range, because the kit has no view above 1.95 V. The clock period is 20 ns, the 50 MHz top of the tester's CLK range, and the port delays are a fifth of it. OpenSTA then times the routed design once per corner with only that corner's Liberty loaded, the extracted parasitics and a 5 % early and late derate. The flow's `make lvs` fails as installed, and the sequencer's LVS is not run.
+`flow/run` (`make flow`, about three minutes) takes the sequencer through the stock OpenROAD-flow-scripts flow for sky130hd: Yosys with its built-in slang front end, floorplan, placement, clock tree and detailed routing. The flow repairs timing at the slow (`ss_100C_1v60`) and fast (`ff_n40C_1v95`) Liberty views with a hold margin of 0.1 ns. The kit's sky130_fd_sc_hd views are tt at 1.80 V (25 and 100 C), ss at -40 C from 1.28 to 1.76 V and at 100 C at 1.40 and 1.60 V, and ff at -40 C from 1.56 to 1.95 V and at 100 C at 1.65 and 1.95 V. The slow view lies just outside the supply and temperature ranges (1.60 V, 100 C). The fast view lies inside both ranges (1.95 V, -40 C), 30 mV under the top of the supply range, because the kit has no view above 1.95 V. The clock period is 20 ns, the 50 MHz top of the tester's CLK range, and the port delays are a fifth of it. OpenSTA then times the routed design once per corner with only that corner's Liberty loaded, the extracted parasitics and a 5 % early and late derate. The flow's `make lvs` fails as installed, and the sequencer's LVS is not run. Run C timed the flow at 40 ns. At 20 ns, `signoff sim signoff/lnc.toml flow` on the RTL of commit e596b0c gave 0 route violations, a setup slack of 6.190 ns slow and 15.188 ns fast, and a hold slack of 0.631 ns slow and 0.200 ns fast. The worst setup path is RST_N's recovery at the first START flop.
 
 ## Drawn blocks
 
@@ -229,14 +229,14 @@ The pictures are made by `make images` (`tools/layout_png.py`, KLayout) from the
 | `layout/` | Magic scripts of the drawn cells, lna and mixer |
 | `spice/` | hand-written netlists above them: `core` (lna and mixer), `lnc` (the whole converter), estimated wire loads outside the drawn cells |
 | `rtl/` | the self-test sequencer |
-| `model/` | the real-number model and its two Icarus testbenches (model bench, long records) |
-| `tb/` | the sequencer's self-checking bench and reset test |
+| `model/` | the real-number model, its two Icarus testbenches (model bench, long records) and the corner parameters that `make model-corners` writes |
+| `tb/` | the sequencer's self-checking bench and reset test, the window arithmetic, and the list of known misses |
 | `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
 | `benches/` | ngspice testbenches, the model's block runs (`benches/model/`), and the bench models (balun, LO source, IF load, tester fixture) |
 | `lncmeas/` | measurement code that the benches' post steps run (tones, settling, intercepts, overshoot, noise shares), and the model bench |
 | `tools/` | finger merge of the extraction, netlist comparison, the crossings and records runs, and the pictures and curves |
 | `signoff/` | the sign-off configurations, the locked limits and the list of open items |
-| `doc/` | datasheet, LNA design note, design review, design failures, crossings, model records |
+| `doc/` | datasheet, LNA and comparator design notes, self-test timing, design review, design failures, crossings, model records |
 | `tests/` | tests of the measurement code, the finger merge and the netlist comparison, test inputs and planted faults |
 
 ## CPU time
@@ -258,6 +258,8 @@ Run C (`signoff run signoff/lnc.toml` on commit 400a518) took 14 min 11 s on eig
 | setting_change, switches parked | 4 | 33 | 8 |
 | stability_low_power, stability_high_linearity, ff_hot | 2 | 41 | |
 | startup, noise, sparam and the other setting copies | 20 | under 25 | |
+
+The self-test timing added benches and rows after run C. Measured with `signoff sim` at tt on commit aedc2f4, with up to three other runs beside them: `selftest` 83 s (it now saves SYNC and runs a post step), `comparator` 24 s (it now adds the 1 MHz sine) and `model` about 2.7 minutes. The two copies `selftest_sync_late` and `selftest_sync_early` run at four corners each, like `selftest`. The `logic` bench took 48 s for the RTL and the netlist side by side (`tb/run` on the same commit), and `parked` is an AC run of a few seconds.
 
 The benches of the two other settings add 774 s of CPU, a sixth of the spec check's, because each setting runs at tt and at its bounding corner only, its current comes from a 300 ns `idd` run, and the setting change runs with the switches parked. The comparison run with the LO running (`setting_change_lo`) is not in CI.
 
