@@ -307,7 +307,7 @@ The plan beyond the specification (the bias-current setting, the centred operati
      - serious
      - Each setting is judged at tt and at the corner that bounds it, in short benches that ``tools/setting_decks.py`` copies from the nominal decks. The active current comes from a 300 ns ``idd`` run over 100 LO periods, and the setting change runs with the switches parked. ``setting_change_lo`` runs the same change with the LO running for the comparison, and no row uses it. The setting benches are not in ``make crossings``, so the settings' other corners are not run.
      - CI wall time in the README
-     - Run C took 14 min 11 s on eight cores (96 CPU minutes), of which the settings' benches took 774 s of CPU. The whole ``.ci/run`` in a clean clone of commit 8c887eb with an empty HOME took 19 min 53 s on eight cores (138 CPU minutes), inside the 30 minutes, with the same figures as run C in every row. ``signoff sim signoff/lnc.toml setting_change_lo --corner tt`` on the tree of commit 400a518, with the LNA and the mixer extracted, settled the change with the LO running in 51.56 ns, against 51.6 ns parked in run C.
+     - Run C took 14 min 11 s on eight cores (96 CPU minutes), of which the settings' benches took 774 s of CPU. The whole ``.ci/run`` in a clean clone of commit 8c887eb with an empty HOME took 19 min 53 s on eight cores (138 CPU minutes), inside the 30 minutes, with the same figures as run C in every row. The ``.ci/run`` of commit 5a9e1bc, with the self-test timing's benches added, took 47 min 14 s (320 CPU minutes) on a host that ran the unchanged decks about twice as slowly, and that miss is listed in ``signoff/pending`` (``ci_wall_time``). ``signoff sim signoff/lnc.toml setting_change_lo --corner tt`` on the tree of commit 400a518, with the LNA and the mixer extracted, settled the change with the LO running in 51.56 ns, against 51.6 ns parked in run C.
    * - B6
      - Several minor cases. The iip3 bench's fixed levels leave the slope range in the other settings (compression in low power at ss_cold, a floor near -67 dBc in high linearity at ff_hot). The gate-level bench needs the synthesised netlist in the build, and the reset fault must rebuild it. A promise that a setting change never trips the comparator cannot hold with a signal, and an ISET change during the self-test moves the pins' common mode on a 10 us scale. A current spread of 1.6 to 1 conflicts with A of at least 10 at hot corners. Low power cannot promise the wake-up and main rows. Centring cuts the parked amplitude by about 2 dB, so ff_hot's DR7 margin falls to about 15 mV unless V_TH follows in the same step.
      - minor

@@ -259,6 +259,8 @@ Run C (`signoff run signoff/lnc.toml` on commit 400a518) took 14 min 11 s on eig
 | stability_low_power, stability_high_linearity, ff_hot | 2 | 41 | |
 | startup, noise, sparam and the other setting copies | 20 | under 25 | |
 
+The whole `.ci/run` in a clean clone of commit 5a9e1bc with an empty HOME took 47 min 14 s on eight cores with 320 CPU minutes, over the 30 minutes that the project aims at. It printed 149 tests passed, SIGNOFF PASS for `lna` and `mixer`, and SIGNOFF OPEN for `lnc` with spec 56 of 58 (the two rows listed in `signoff/pending`) and faults 5 of 5, the missing-reset fault included. Its lnc spec check took 2380 s and the faults 403 s. The host of that run is slower than run C's. Alone on an idle machine, the unchanged `stability` deck took 39.7 s at tt against run C's 19 s, and `selftest` 92 s against 43 s. The same CI run gave the unchanged `conversion` and `wakeup` decks 2330 s and 5845 s of ngspice time over four corners, against 651 s and 2010 s in run C. The wakeup deck at one corner took about 24 minutes under load, and the faults run after the spec check, so on this host no packing of the other benches brings the run under about 31 minutes. The item stays open in `signoff/pending` (`ci_wall_time`).
+
 The self-test timing added benches and rows after run C. Measured with `signoff sim` at tt on commit aedc2f4, with up to three other runs beside them: `selftest` 83 s (it now saves SYNC and runs a post step), `comparator` 24 s (it now adds the 1 MHz sine) and `model` about 2.7 minutes. The two copies `selftest_sync_late` and `selftest_sync_early` run at four corners each, like `selftest`. The `logic` bench took 48 s for the RTL and the netlist side by side (`tb/run` on the same commit), and `parked` is an AC run of a few seconds.
 
 The benches of the two other settings add 774 s of CPU, a sixth of the spec check's, because each setting runs at tt and at its bounding corner only, its current comes from a 300 ns `idd` run, and the setting change runs with the switches parked. The comparison run with the LO running (`setting_change_lo`) is not in CI.
