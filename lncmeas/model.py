@@ -467,10 +467,15 @@ def comparator_instance(netlist):
     return f"xcmp {' '.join(port.upper() for port in ports)} comparator"
 
 
+def setting_lines(notes):
+    """Return the LNA decks' setting-line voltages as the enabled-start bias left them."""
+    return {"sel_b": notes["sel_b_v"], "sel_c": notes["sel_c_v"]}
+
+
 def chain_parameters(runner, params, notes):
     """Simulate the LNA, mixer, followers and comparator alone, biased as the enabled-start bias left them."""
     vbn, vbp = notes["vbn_v"], notes["vbp_v"]
-    lines = {"sel_b": notes["sel_b_v"], "sel_c": notes["sel_c_v"]}
+    lines = setting_lines(notes)
     idd_on, idd_off = params["IDD_ON"], params["IDD_OFF"]
 
     # LNA from the port and from the tester's pins, into the parked switches
@@ -700,8 +705,7 @@ def whole_conversion(runner, started):
 
 def third_order(runner, notes):
     """Two tones into the LNA alone and return (IIP3 as port amplitude in V, IIP3 in available dBm)."""
-    runner.run("lna_iip3", runner.deck("lna_iip3"), {"vbn": notes["vbn_v"], "sel_b": notes["sel_b_v"],
-                                                     "sel_c": notes["sel_c_v"]},
+    runner.run("lna_iip3", runner.deck("lna_iip3"), {"vbn": notes["vbn_v"], **setting_lines(notes)},
                outputs=("lna_iip3_low.dat", "lna_iip3_high.dat"))
     ports, powers, fundamentals, products = [], [], [], []
     for name in ("lna_iip3_low.dat", "lna_iip3_high.dat"):

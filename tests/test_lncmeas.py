@@ -37,19 +37,22 @@ def jittered_time(stop, step, seed=1):
     return np.append(time[time < stop], stop)
 
 
-def write_wrdata(path, columns):
+def write_wrdata(path, columns, fmt=" %.8e"):
     """Write {name: array} in ngspice's wrdata layout with one scale and a header of names."""
     names = list(columns)
     with open(path, "w") as handle:
         handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt=" %.8e")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt=fmt)
 
 
-def run_post(*arguments, folder=None):
+def run_post(*arguments, folder=None, corner=None):
     environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1")
     environment.pop("SIGNOFF_DIR", None)
+    environment.pop("SIGNOFF_CORNER", None)
     if folder is not None:
         environment["SIGNOFF_DIR"] = folder
+    if corner is not None:
+        environment["SIGNOFF_CORNER"] = corner
     return subprocess.run([sys.executable, "-m", "lncmeas.post", *arguments], cwd=ROOT, env=environment,
                           capture_output=True, text=True)
 

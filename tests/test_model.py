@@ -382,10 +382,10 @@ def test_model_refuses_a_setting_it_was_not_fitted_in():
     assert code != 0 and "fitted in setting 01" in output, output
 
 
-def load_tool(name):
-    """Import a script from tools/ as a module."""
+def load_tool(name, folder="tools"):
+    """Import a script from tools/, or from another folder of the project, as a module."""
     root = os.path.dirname(CASES.rstrip(os.sep).rsplit(os.sep, 1)[0])
-    spec = importlib.util.spec_from_file_location(name, os.path.join(root, "tools", f"{name}.py"))
+    spec = importlib.util.spec_from_file_location(name, os.path.join(root, folder, f"{name}.py"))
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -1,14 +1,12 @@
 """Comparator and self-test post tests."""
 
 import os
-import subprocess
-import sys
 import tempfile
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases")
+from test_lncmeas import CASES, close, figures, jittered_time, run_post, write_wrdata
+
 TWO_PI = 2 * np.pi
 FREQ = 1e6
 GROWTH = 1.02
@@ -16,39 +14,8 @@ SINE_START = 22e-6
 VDD = 1.8
 
 
-def close(value, expected, tolerance, what="value"):
-    assert abs(value - expected) <= tolerance, f"{what} {value!r}, expected {expected!r} +/- {tolerance}"
-
-
 def uneven_time(start, stop, step, seed=7):
-    rng = np.random.default_rng(seed)
-    steps = step * (1 + 0.6 * (rng.random(int(1.1 * (stop - start) / step) + 10) - 0.5))
-    time = start + np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        np.savetxt(handle, np.column_stack([columns[name] for name in names]), fmt=" %.12e")
-
-
-def run_post(bench, folder, *arguments, corner=None):
-    environment = dict(os.environ, PYTHONDONTWRITEBYTECODE="1", SIGNOFF_DIR=folder)
-    environment.pop("SIGNOFF_CORNER", None)
-    if corner is not None:
-        environment["SIGNOFF_CORNER"] = corner
-    return subprocess.run([sys.executable, "-m", "lncmeas.post", bench, *arguments], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        found[name.strip()] = float(value)
-    return found
+    return start + jittered_time(stop - start, step, seed)
 
 
 def delayed_state(time, high, rise_delay, fall_delay):
@@ -77,7 +44,7 @@ def comparator_run(folder, threshold=0.2, rise_delay=20e-9, fall_delay=60e-9, si
     time = np.concatenate((ramp_time, sine_time))
     drive = np.concatenate((ramp, sine))
     level = delayed_state(time, sign * drive > threshold, rise_delay, fall_delay)
-    write_wrdata(os.path.join(folder, "comparator.dat"), {"time": time, "drive": drive, "level": level})
+    write_wrdata(os.path.join(folder, "comparator.dat"), {"time": time, "drive": drive, "level": level}, fmt=" %.12e")
 
 
 def sine_peaks():
@@ -103,8 +70,8 @@ def test_post_comparator_trip_and_pulse():
     with tempfile.TemporaryDirectory() as folder:
         comparator_run(folder)
         print("comparator post at tt and ss_hot", flush=True)
-        typical = run_post("comparator", folder, corner="tt")
-        hot = run_post("comparator", folder, corner="ss_hot")
+        typical = run_post("comparator", folder=folder, corner="tt")
+        hot = run_post("comparator", folder=folder, corner="ss_hot")
     for result, amplitude in ((typical, 0.463), (hot, 0.410)):
         assert result.returncode == 0, result.stderr
         found = figures(result.stdout)
@@ -119,9 +86,9 @@ def test_post_comparator_trip_and_pulse():
 def test_post_comparator_follows_threshold_and_sign():
     with tempfile.TemporaryDirectory() as folder:
         comparator_run(folder, threshold=0.3, rise_delay=60e-9, fall_delay=20e-9)
-        higher = run_post("comparator", folder, corner="ff_hot")
+        higher = run_post("comparator", folder=folder, corner="ff_hot")
         comparator_run(folder, sign=-1)
-        inverted = run_post("comparator", folder, corner="tt")
+        inverted = run_post("comparator", folder=folder, corner="tt")
     assert higher.returncode == 0, higher.stderr
     found = figures(higher.stdout)
     close(found["v_trip_1mhz_mv"], 1e3 * expected_trip(0.3, 60e-9, 20e-9), 0.5, "v_trip_1mhz_mv")
@@ -136,21 +103,22 @@ def test_post_comparator_follows_threshold_and_sign():
 def test_post_comparator_refuses_unknown_corner_and_bad_data():
     with tempfile.TemporaryDirectory() as folder:
         comparator_run(folder)
-        unknown = run_post("comparator", folder, corner="sf_cold")
-        unset = run_post("comparator", folder)
+        unknown = run_post("comparator", folder=folder, corner="sf_cold")
+        unset = run_post("comparator", folder=folder)
         os.remove(os.path.join(folder, "comparator.dat"))
-        missing = run_post("comparator", folder, corner="tt")
+        missing = run_post("comparator", folder=folder, corner="tt")
         garbled_folder = os.path.join(folder, "garbled")
         os.mkdir(garbled_folder)
         with open(os.path.join(CASES, "garbled.dat")) as source:
             text = source.read()
         with open(os.path.join(garbled_folder, "comparator.dat"), "w") as handle:
             handle.write(text)
-        garbled = run_post("comparator", garbled_folder, corner="tt")
+        garbled = run_post("comparator", folder=garbled_folder, corner="tt")
         time = uneven_time(0.0, 82e-6, 5e-9)
         write_wrdata(os.path.join(folder, "comparator.dat"),
-                     {"time": time, "drive": 0.3 * np.sin(TWO_PI * FREQ * time), "level": np.zeros(time.size)})
-        silent = run_post("comparator", folder, corner="tt")
+                     {"time": time, "drive": 0.3 * np.sin(TWO_PI * FREQ * time), "level": np.zeros(time.size)},
+                     fmt=" %.12e")
+        silent = run_post("comparator", folder=folder, corner="tt")
     for name, result in (("unknown", unknown), ("unset", unset), ("missing", missing), ("garbled", garbled),
                          ("silent", silent)):
         assert result.returncode != 0, f"{name}: post passed"
@@ -180,7 +148,7 @@ def selftest_run(folder, shift, starts_a, ends_a, starts_b, ends_b, stuck_high_b
     cmp = VDD * np.convolve(high.astype(float), np.ones(3) / 3, mode="same")
     write_wrdata(os.path.join(folder, "selftest.dat"), {
         "time": time, "ifd": np.zeros(time.size), "v(cmp)": cmp, "v(sync)": sync,
-        "v(vccd)": np.full(time.size, VDD), "shift": np.full(time.size, shift)})
+        "v(vccd)": np.full(time.size, VDD), "shift": np.full(time.size, shift)}, fmt=" %.12e")
 
 
 def test_post_selftest_pulses_from_nominal_edges():
@@ -194,7 +162,7 @@ def test_post_selftest_pulses_from_nominal_edges():
         with tempfile.TemporaryDirectory() as folder:
             print(f"selftest post, SYNC shifted {1e9 * shift:+.0f} ns", flush=True)
             selftest_run(folder, shift, starts_a, ends_a, starts_b, ends_b)
-            result = run_post("selftest", folder)
+            result = run_post("selftest", folder=folder)
         assert result.returncode == 0, result.stderr
         found = figures(result.stdout)
         close(found["pulse_start_a_ns"], -170, 3, "pulse_start_a_ns")
@@ -206,9 +174,9 @@ def test_post_selftest_pulses_from_nominal_edges():
 def test_post_selftest_without_clean_pulses():
     with tempfile.TemporaryDirectory() as folder:
         selftest_run(folder, 0.0, [], [], [], [])
-        dead = run_post("selftest", folder)
+        dead = run_post("selftest", folder=folder)
         selftest_run(folder, 0.0, [-150] * 3, [180] * 3, [-150] * 3, [180] * 3, stuck_high_b=True)
-        stuck = run_post("selftest", folder)
+        stuck = run_post("selftest", folder=folder)
     assert dead.returncode == 0, dead.stderr
     assert dead.stdout.strip() == "", dead.stdout
     assert "no pulse figures" in dead.stderr, dead.stderr
@@ -222,7 +190,7 @@ def test_post_selftest_pulse_at_the_wrong_edge():
     # state A pulses placed about the falling edges, as with the state's sign swapped
     with tempfile.TemporaryDirectory() as folder:
         selftest_run(folder, 0.0, [350, 350, 350], [680, 680, 680], [-150] * 3, [180] * 3)
-        result = run_post("selftest", folder)
+        result = run_post("selftest", folder=folder)
     assert result.returncode == 0, result.stderr
     assert sorted(figures(result.stdout)) == ["pulse_end_b_ns", "pulse_start_b_ns"], result.stdout
     assert "wrong SYNC edge" in result.stderr, result.stderr
@@ -230,16 +198,16 @@ def test_post_selftest_pulse_at_the_wrong_edge():
 
 def test_post_selftest_refuses_bad_data():
     with tempfile.TemporaryDirectory() as folder:
-        missing = run_post("selftest", folder)
+        missing = run_post("selftest", folder=folder)
         selftest_run(folder, 0.0, [-150] * 3, [180] * 3, [-150] * 3, [180] * 3)
         path = os.path.join(folder, "selftest.dat")
         lines = open(path).read().splitlines()
         with open(path, "w") as handle:
             handle.write("\n".join([lines[0].replace("shift", "other")] + lines[1:]) + "\n")
-        no_shift = run_post("selftest", folder)
+        no_shift = run_post("selftest", folder=folder)
         with open(path, "w") as handle:
             handle.write("\n".join(lines[:1000]) + "\n")
-        short = run_post("selftest", folder)
+        short = run_post("selftest", folder=folder)
     for name, result in (("missing", missing), ("no shift", no_shift), ("short", short)):
         assert result.returncode != 0, f"{name}: post passed"
         assert "=" not in result.stdout, f"{name}: post printed {result.stdout!r}"

@@ -2,37 +2,17 @@
 
 import numpy as np
 
-from lncmeas.common import MeasurementError
 from lncmeas.pulse import periods, pulse_at_amplitude, pulses_from_edges, trip_peak
+from test_lncmeas import close, jittered_time, raises
 
 TWO_PI = 2 * np.pi
 FREQ = 1e6
 GROWTH = 1.02
 
 
-def raises(function, *arguments):
-    try:
-        function(*arguments)
-    except MeasurementError:
-        return
-    raise AssertionError(f"{function.__name__} accepted its input")
-
-
-def close(value, expected, tolerance, what="value"):
-    assert abs(value - expected) <= tolerance, f"{what} {value!r}, expected {expected!r} +/- {tolerance}"
-
-
-def uneven_time(stop, step, seed=3):
-    """Time points with a fixed-seed spread of +/-30% around step."""
-    rng = np.random.default_rng(seed)
-    steps = step * (1 + 0.6 * (rng.random(int(1.1 * stop / step) + 10) - 0.5))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < stop], stop)
-
-
 def growing_sine(stop=40e-6, first=0.2, step=1e-9):
     """A 1 MHz sine about zero whose peak grows 2 % a period, peaking at 250 ns + k us."""
-    time = uneven_time(stop, step)
+    time = jittered_time(stop, step, seed=3)
     return time, first * GROWTH ** (time * FREQ) * np.sin(TWO_PI * FREQ * time)
 
 
@@ -127,7 +107,7 @@ def test_pulse_refuses_bad_input():
 
 
 def test_pulses_from_both_sync_edges():
-    time = uneven_time(6e-6, 1e-9)
+    time = jittered_time(6e-6, 1e-9, seed=3)
     sync = 1.8 * (np.sin(TWO_PI * FREQ * (time - 0.25e-6)) > 0)
     cmp = np.zeros(time.size)
     cmp[(time > 1.10e-6) & (time < 1.42e-6)] = 1.8
@@ -145,7 +125,7 @@ def test_pulses_from_both_sync_edges():
 
 
 def test_pulses_refuse_bad_input():
-    time = uneven_time(6e-6, 1e-9)
+    time = jittered_time(6e-6, 1e-9, seed=3)
     sync = 1.8 * (np.sin(TWO_PI * FREQ * (time - 0.25e-6)) > 0)
     cmp = np.where(time > 5.5e-6, 1.8, 0.0)
     print("refusals of pulses_from_edges", flush=True)

@@ -1,20 +1,17 @@
 """Sequencer window arithmetic tests."""
 
 import contextlib
-import importlib.util
 import io
 import os
+import tempfile
 
-from test_lncmeas import CASES
+from test_lncmeas import CASES, ROOT
+from test_model import load_tool
 
-ROOT = os.path.dirname(CASES.rstrip(os.sep).rsplit(os.sep, 1)[0])
 
 
 def load_windows():
-    spec = importlib.util.spec_from_file_location("windows", os.path.join(ROOT, "tb", "windows.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_tool("windows", "tb")
 
 
 def quiet_main(module):
@@ -57,12 +54,20 @@ def test_windows_moved_into_the_pulse_fail():
 def test_missing_bound_is_refused():
     windows = load_windows()
     print("an RTL without one of the window bounds", flush=True)
-    try:
-        windows.read_bounds(os.path.join(CASES, "sequencer_bound_missing.sv"))
-    except ValueError:
-        pass
-    else:
-        raise AssertionError("an RTL without high_mid_last was read")
+    with open(os.path.join(ROOT, "rtl", "sequencer.sv")) as handle:
+        lines = handle.readlines()
+    kept = [line for line in lines if "wire [6:0] high_mid_last = scaled(" not in line]
+    assert len(kept) == len(lines) - 1, "the RTL has no single high_mid_last bound to drop"
+    with tempfile.TemporaryDirectory(prefix="windows_") as folder:
+        path = os.path.join(folder, "sequencer.sv")
+        with open(path, "w") as handle:
+            handle.writelines(kept)
+        try:
+            windows.read_bounds(path)
+        except ValueError:
+            pass
+        else:
+            raise AssertionError("an RTL without high_mid_last was read")
     try:
         windows.read_bounds(os.path.join(CASES, "no_such_sequencer.sv"))
     except OSError:

@@ -4,12 +4,14 @@
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lncmeas.runs import run_corners, tree_state  # noqa: E402
+
 CONFIG = "signoff/lnc.toml"
 BENCH = "model_blocks"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -18,19 +20,6 @@ OUTPUT = "model/corners.svh"
 LINE = re.compile(r"^([A-Z][A-Z_0-9]*) = (\S+)$")
 REQUIRED = ("ISET", "PARAM_ISET", "V_TRIP", "CMP_RISE_NS", "CMP_FALL_NS", "V_HYST", "V_TH", "PARK_HP_HZ", "G_PARK",
             "BIAS_STARTS", "T_BIAS_NS", "TAU_BIAS_NS", "TAU_LNA_NS", "TAU_IF_NS")
-
-
-def run_corner(corner):
-    """Start the block runs of one corner and return (process, log, folder)."""
-    out = os.path.join(ROOT, "build", "model_corners", corner)
-    shutil.rmtree(out, ignore_errors=True)
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    log = open(f"{out}.log", "w")
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "--out", out]
-    print(f"model-corners: {' '.join(command)}", flush=True)
-    process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                               env={**os.environ, "OMP_NUM_THREADS": "1"})
-    return process, log, out
 
 
 def read_parameters(corner, out):
@@ -61,26 +50,15 @@ def main():
     parser.add_argument("--jobs", type=int, default=AT_ONCE, help=f"corners run at once (default {AT_ONCE})")
     parser.add_argument("--no-run", action="store_true", help="read the runs already in build/model_corners again")
     options = parser.parse_args()
-    jobs = max(1, options.jobs)
     began = time.time()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    commit = f"on the working tree on top of commit {commit}" if changed else f"at commit {commit}"
+    commit = tree_state(ROOT)
 
     # run the corners two at a time
-    pending, running, finished = ([] if options.no_run else list(CORNERS)), [], {}
+    folder = os.path.join(ROOT, "build", "model_corners")
     if options.no_run:
-        finished = {corner: (0, os.path.join(ROOT, "build", "model_corners", corner)) for corner in CORNERS}
-    while pending or running:
-        while pending and len(running) < jobs:
-            corner = pending.pop(0)
-            running.append((corner, *run_corner(corner)))
-        corner, process, log, out = running.pop(0)
-        code = process.wait()
-        log.close()
-        print(f"model-corners: {corner} ended with exit code {code}", flush=True)
-        finished[corner] = (code, out)
+        finished = {corner: (0, os.path.join(folder, corner)) for corner in CORNERS}
+    else:
+        finished = run_corners(ROOT, CONFIG, BENCH, CORNERS, folder, "model-corners", options.jobs)
 
     # read every corner before writing anything
     macros, failures = [], []

@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 
@@ -14,6 +13,7 @@ sys.path.insert(0, ROOT)
 
 from lncmeas import MeasurementError  # noqa: E402
 from lncmeas.model import read_table  # noqa: E402
+from lncmeas.runs import run_corners, tree_state  # noqa: E402
 
 CONFIG = "signoff/lnc.toml"
 BENCH = "model_records"
@@ -27,33 +27,6 @@ PICTURE = "build/records/im3_settings.png"
 PRINTED = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
 UNTRIPPED = re.compile(r"^model: the parked peak of ([0-9.]+) mV does not trip the comparator \(([0-9.]+) mV\)")
 KEPT_HEADING = "Gain settling against the whole converter"
-
-
-def start_corner(corner):
-    out = os.path.join(ROOT, "build", "records", corner)
-    shutil.rmtree(out, ignore_errors=True)
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    log = open(f"{out}.log", "w")
-    command = ["signoff", "sim", CONFIG, BENCH, "--corner", corner, "--samples", "0", "--out", out]
-    print(f"records: {' '.join(command)}", flush=True)
-    process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
-                               env={**os.environ, "OMP_NUM_THREADS": "1"})
-    return process, log, out
-
-
-def run_corners():
-    """Run one signoff sim a corner, two at a time, and return {corner: (exit code, run folder)}."""
-    pending, running, finished = list(CORNERS), [], {}
-    while pending or running:
-        while pending and len(running) < AT_ONCE:
-            corner = pending.pop(0)
-            running.append((corner, *start_corner(corner)))
-        corner, process, log, out = running.pop(0)
-        code = process.wait()
-        log.close()
-        finished[corner] = (code, out)
-        print(f"records: {corner} ended with exit code {code}", flush=True)
-    return {corner: finished[corner] for corner in CORNERS}
 
 
 def read_corner(corner, code, out):
@@ -171,13 +144,11 @@ def main():
     parser.add_argument("--no-run", action="store_true", help="read the runs already in build/records again")
     options = parser.parse_args()
     began = time.time()
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    commit = f"on the working tree on top of commit {commit}" if changed else f"at commit {commit}"
+    commit = tree_state(ROOT)
     results, untripped = {}, {}
-    runs = ({corner: (0, os.path.join(ROOT, "build", "records", corner)) for corner in CORNERS} if options.no_run
-            else run_corners())
+    folder = os.path.join(ROOT, "build", "records")
+    runs = ({corner: (0, os.path.join(folder, corner)) for corner in CORNERS} if options.no_run
+            else run_corners(ROOT, CONFIG, BENCH, CORNERS, folder, "records", AT_ONCE))
     for corner, (code, out) in runs.items():
         results[corner], untripped[corner] = read_corner(corner, code, out)
         for setting, (figures, failure) in results[corner].items():
