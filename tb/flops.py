@@ -46,7 +46,8 @@ def gate_bits(path):
         if not pins:
             raise ValueError(f"{path}: {kind} {instance} has no Q pin")
         pin = "Q" if "Q" in pins else "Q_N"
-        bits.append(f"dut.{instance.lstrip(chr(92))} .{pin}" if instance.startswith("\\") else f"dut.{instance}.{pin}")
+        # An escaped name keeps its backslash and ends at a space, so the pin follows after one
+        bits.append(f"dut.{instance} .{pin}" if instance.startswith("\\") else f"dut.{instance}.{pin}")
     return bits
 
 
